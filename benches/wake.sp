@@ -1,0 +1,84 @@
+tanrx5 wake-up, calibration and conversion gain
+* ==============================================================================
+* wake.sp  Whole front end from enable to calibrated gain
+* ==============================================================================
+
+.include ../ip/tanrx5.spice
+.include ../ip/lna.spice
+.include ../ip/bank.spice
+.include ../ip/mixer.spice
+.include ../ip/bias.spice
+.include ../ip/detector.spice
+
+.param vdd       = 2.5
+.param vddl      = 1.2
+.param shift     = 0
+.param f_rf      = 5.2e9
+.param f_lo      = 4.25e9
+.param rf_dbm    = -40
+.param lo_dbm    = -3
+.param tone_emf  = 0.2
+.param t_en      = 5n
+.param t_sweep   = 420n
+.param t_code    = 6n
+
+* ---- supplies --------------------------------------------------------------------
+Vvcc   vcc   0  {vdd}
+Vvddl  vddl  0  {vddl}
+
+* ---- RF and LO from 100 ohm differential ----------------------------------------
+* The EMF of a source that delivers P into its matched load is sqrt(8 P R).
+.param rf_emf = 'sqrt(8 * 100 * 1e-3 * 10**(rf_dbm / 10))'
+.param lo_emf = 'sqrt(8 * 100 * 1e-3 * 10**(lo_dbm / 10))'
+Vrf    rf_src  0  dc 0 sin(0 {rf_emf / 2} {f_rf})
+Erf    rf_inv  0  rf_src 0 -1
+Rrfp   rf_src  rfp  50
+Rrfn   rf_inv  rfn  50
+Vlo    lo_src  0  dc 0 sin(0 {lo_emf / 2} {f_lo})
+Elo    lo_inv  0  lo_src 0 -1
+Rlop   lo_src  lop  50
+Rlon   lo_inv  lon  50
+
+* ---- synthesizer tone --------------------------------------------------------------
+* The synthesizer injects while busy or force is high, through 50 ohm a side.
+Btone  tone_p  0  v = '{tone_emf / 2} * sin(6.2832 * {f_rf} * time) * min(1, (v(busy) + v(force)) / {vddl})'
+Etone  tone_n  0  tone_p 0 -1
+Rcalp  tone_p  calp  50
+Rcaln  tone_n  caln  50
+
+* ---- enable, clock and code override through kit buffers ---------------------
+Ven    en_src    0  pwl(0 0 {t_en} 0 {t_en + 100p} {vddl})
+Vclk   clk_src   0  pulse(0 {vddl} 0 100p 100p 4.9n 10n)
+Vforce force_src 0  pwl(0 0 {t_sweep} 0 {t_sweep + 100p} {vddl})
+Vf0    f0_src    0  pulse(0 {vddl} {t_sweep + 1 * t_code} 100p 100p {1 * t_code - 100p} {2 * t_code})
+Vf1    f1_src    0  pulse(0 {vddl} {t_sweep + 2 * t_code} 100p 100p {2 * t_code - 100p} {4 * t_code})
+Vf2    f2_src    0  pulse(0 {vddl} {t_sweep + 4 * t_code} 100p 100p {4 * t_code - 100p} {8 * t_code})
+Vf3    f3_src    0  pulse(0 {vddl} {t_sweep + 8 * t_code} 100p 100p {8 * t_code - 100p} {16 * t_code})
+Xden   en      en_src    vddl 0  sg13g2_buf_2
+Xdclk  clk     clk_src   vddl 0  sg13g2_buf_2
+Xdfrc  force   force_src vddl 0  sg13g2_buf_2
+Xdf0   fcode0  f0_src    vddl 0  sg13g2_buf_2
+Xdf1   fcode1  f1_src    vddl 0  sg13g2_buf_2
+Xdf2   fcode2  f2_src    vddl 0  sg13g2_buf_2
+Xdf3   fcode3  f3_src    vddl 0  sg13g2_buf_2
+
+* ---- front end and its IF load -----------------------------------------------------
+Xtop   rfp rfn calp caln lop lon ifp ifn en clk force fcode0 fcode1 fcode2 fcode3
++      busy vcc vddl 0  tanrx5
+Rload  ifp  ifn  1k
+Cload  ifp  ifn  0.2p
+
+.save v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
++     v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
++     i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)
+
+.tran 2p 520n 0 5p
+.control
+run
+wrdata wake.txt v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
++ v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
++ i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)
+rusage cputime
+.endc
+
+.end

@@ -1,0 +1,44 @@
+* ==============================================================================
+* mixer.spice  Gilbert mixer with coil-degenerated V-I stage
+* ==============================================================================
+
+.subckt mixer inp inn degp degn lop lon ifp ifn vbm vlo gnd
+
+* ---- RF coupling and V-I bias -------------------------------------------------
+* 0.5 pF passes 5.2 GHz into the V-I bases with 0.5 dB loss or less
+XCinp  inp   vib_p  cap_cmim  w=18.2u l=18.2u
+XCinn  inn   vib_n  cap_cmim  w=18.2u l=18.2u
+* 2 kohm keeps the beta drop matched to the bias replica (4 x 2 kohm there)
+* and the base pole at 1 ns with the coupling cap
+XRbp   vbm   vib_p  gnd  rppd  w=1u  l=7.5u
+XRbn   vbm   vib_n  gnd  rppd  w=1u  l=7.5u
+
+* ---- V-I pair ------------------------------------------------------------------
+* Nx=4 puts 2.5 mA at 0.6 mA per unit, near the top of fT, with ikf at 9 mA
+XQvip  quad_p  vib_p  degp  gnd  npn13G2  Nx=4
+XQvin  quad_n  vib_n  degn  gnd  npn13G2  Nx=4
+
+* ---- LO coupling and quad bias -----------------------------------------------
+* 0.3 pF against about 30 fF of quad input keeps 90 % of the LO swing
+XClop  lop   lob_p  cap_cmim  w=14.1u l=14.1u
+XClon  lon   lob_n  cap_cmim  w=14.1u l=14.1u
+* 2 kohm from vlo: the quad base current drops 3 mV, and the LO sees little load
+XRlop  vlo   lob_p  gnd  rppd  w=1u  l=7.5u
+XRlon  vlo   lob_n  gnd  rppd  w=1u  l=7.5u
+
+* ---- switching quad -----------------------------------------------------------
+* Nx=2 each: 1.25 mA average per device, near peak fT, small LO load
+XQsw1  ifp   lob_p  quad_p  gnd  npn13G2  Nx=2
+XQsw2  ifn   lob_n  quad_p  gnd  npn13G2  Nx=2
+XQsw3  ifp   lob_n  quad_n  gnd  npn13G2  Nx=2
+XQsw4  ifn   lob_p  quad_n  gnd  npn13G2  Nx=2
+
+* ---- wire estimates ------------------------------------------------------------
+Cw_quadp  quad_p  gnd  5f    $ wire estimate
+Cw_quadn  quad_n  gnd  5f    $ wire estimate
+Cw_ifp    ifp     gnd  10f   $ wire estimate
+Cw_ifn    ifn     gnd  10f   $ wire estimate
+Cw_vibp   vib_p   gnd  3f    $ wire estimate
+Cw_vibn   vib_n   gnd  3f    $ wire estimate
+
+.ends mixer

@@ -1,0 +1,80 @@
+* ==============================================================================
+* tanrx5.spice  Front end top level with coils, buffers and logic
+* ==============================================================================
+
+.subckt tanrx5 rfp rfn calp caln lop lon ifp ifn en clk force fcode0 fcode1
++ fcode2 fcode3 busy vcc vddl gnd
+
+* ---- coil values -------------------------------------------------------------
+* Every coil and bond wire is a lumped L with the series R of a Q of 10 where
+* it works. shift moves the tank resonance, in percent, through its inductance.
+.param f_rf      = 5.2e9
+.param f_if      = 0.95e9
+.param l_bond    = 1.0n
+.param l_emitter = 0.3n
+.param l_tank    = '0.8n / (1 + shift / 100)**2'
+.param l_vi      = 3.7n
+.param l_if      = 71n
+.param q_coil    = 10
+
+* ---- input bond wires ----------------------------------------------------------
+Lbp   rfp     lb_p    {l_bond}
+Rbp   lb_p    inp     {6.2832 * f_rf * l_bond / q_coil}
+Lbn   rfn     lb_n    {l_bond}
+Rbn   lb_n    inn     {6.2832 * f_rf * l_bond / q_coil}
+
+* ---- LNA and its degeneration --------------------------------------------------
+Xlna  inp inn degp degn tankp tankn calp caln vbl vcas vcc gnd  lna
+Lep   degp    le_p    {l_emitter}
+Rep   le_p    gnd     {6.2832 * f_rf * l_emitter / q_coil}
+Len   degn    le_n    {l_emitter}
+Ren   le_n    gnd     {6.2832 * f_rf * l_emitter / q_coil}
+
+* ---- tank --------------------------------------------------------------------------
+Ltp   vcc     lt_p    {l_tank}
+Rtp   lt_p    tankp   {6.2832 * f_rf * l_tank / q_coil}
+Ltn   vcc     lt_n    {l_tank}
+Rtn   lt_n    tankn   {6.2832 * f_rf * l_tank / q_coil}
+Xbank tankp tankn b0 b1 b2 b3 gnd  bank
+
+* ---- mixer and its coils -----------------------------------------------------------
+Xmix  tankp tankn vdegp vdegn lop lon ifp ifn vbm vlo gnd  mixer
+Lmp   vdegp   lm_p    {l_vi}
+Rmp   lm_p    gnd     {6.2832 * f_rf * l_vi / q_coil}
+Lmn   vdegn   lm_n    {l_vi}
+Rmn   lm_n    gnd     {6.2832 * f_rf * l_vi / q_coil}
+Lifp  vcc     lif_p   {l_if}
+Rifp  lif_p   ifp     {6.2832 * f_if * l_if / q_coil}
+Lifn  vcc     lif_n   {l_if}
+Rifn  lif_n   ifn     {6.2832 * f_if * l_if / q_coil}
+
+* ---- bias and detector -------------------------------------------------------------
+Xbias en vbl vcas vbm vlo idet vcc vddl gnd  bias
+Xdet  tankp tankn det_en sel trk clk cmp idet vddl gnd  detector
+
+* ---- calibration logic -----------------------------------------------------------
+* The d_cosim port lists run from the most significant bit of the wrapper's
+* vectors down.
+Ain   [fcode3 fcode2 fcode1 fcode0 force cmp en clk]
++     [d_fcode3 d_fcode2 d_fcode1 d_fcode0 d_force d_cmp d_en d_clk]  logic_in
+Alog  [d_fcode3 d_fcode2 d_fcode1 d_fcode0 d_force d_cmp d_en d_clk]
++     [d_busy d_det_en d_trk d_sel d_b3 d_b2 d_b1 d_b0] null  cal_search
+Aout  [d_busy d_det_en d_trk d_sel d_b3 d_b2 d_b1 d_b0]
++     [l_busy l_det_en l_trk l_sel l_b3 l_b2 l_b1 l_b0]  logic_out
+
+.model logic_in   adc_bridge in_low=0.45 in_high=0.75 rise_delay=20p fall_delay=20p
+.model cal_search d_cosim    simulation="$ROOT/build/cosim/cal_search_cosim.so"
+.model logic_out  dac_bridge out_low=0 out_high=1.2 t_rise=30p t_fall=30p input_load=1f
+
+* ---- output buffers ----------------------------------------------------------------
+* The bridge drives a kit buffer, whose own edges and supply reach the blocks.
+Xbuf_b0   b0      l_b0      vddl gnd  sg13g2_buf_2
+Xbuf_b1   b1      l_b1      vddl gnd  sg13g2_buf_2
+Xbuf_b2   b2      l_b2      vddl gnd  sg13g2_buf_2
+Xbuf_b3   b3      l_b3      vddl gnd  sg13g2_buf_2
+Xbuf_sel  sel     l_sel     vddl gnd  sg13g2_buf_2
+Xbuf_trk  trk     l_trk     vddl gnd  sg13g2_buf_2
+Xbuf_det  det_en  l_det_en  vddl gnd  sg13g2_buf_2
+Xbuf_busy busy    l_busy    vddl gnd  sg13g2_buf_2
+
+.ends tanrx5

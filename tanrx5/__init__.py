@@ -1,0 +1,1 @@
+"""Measurements of the tanrx5 front end: gain extraction and code selection."""

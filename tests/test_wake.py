@@ -1,0 +1,103 @@
+# ==============================================================================
+# test_wake.py  Wake extractor on synthetic runs with known answers
+# ==============================================================================
+
+import math
+
+import pytest
+
+from tanrx5 import wake, waves
+from tests import synthetic
+
+
+def figures(time, wave):
+    lines = []
+    wake.measure(time, wave, report=lines.append)
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def test_known_gain_and_code():
+    time, wave = synthetic.make(chosen=5, if_volts=0.3)
+    found = figures(time, wave)
+    expected_dbm = 10 * math.log10(0.3**2 / 2000 / 1e-3)
+    assert found["code"] == 5
+    assert found["if_dbm"] == pytest.approx(expected_dbm, abs=0.1)
+    assert found["gain_db"] == pytest.approx(expected_dbm + 40, abs=0.1)
+    assert found["cal_loss_db"] == pytest.approx(0, abs=1e-6)
+    assert found["idd_ma"] == pytest.approx(12.0, abs=1e-6)
+    assert found["lna_ic_ma"] == pytest.approx(2.5, abs=1e-6)
+    assert found["mixer_ic_ma"] == pytest.approx(2.5, abs=1e-6)
+
+
+def test_factor_of_two_in_if():
+    low = figures(*synthetic.make(if_volts=0.15))
+    high = figures(*synthetic.make(if_volts=0.3))
+    assert high["gain_db"] - low["gain_db"] == pytest.approx(6.02, abs=0.1)
+
+
+def test_settling_follows_the_if_step():
+    early = figures(*synthetic.make(settle_at=200e-9))
+    late = figures(*synthetic.make(settle_at=390e-9))
+    assert early["settle_ns"] == pytest.approx(195, abs=5)
+    assert late["settle_ns"] == pytest.approx(385, abs=5)
+
+
+def test_settling_counts_a_dip_as_well_as_a_peak():
+    found = figures(*synthetic.make(settle_at=300e-9, search_if_volts=0.1))
+    assert found["settle_ns"] == pytest.approx(295, abs=5)
+
+
+def test_search_drift_seen_by_the_steady_reference():
+    # The search kept code 2 from its own samples; the steady sweep finds code 0 best.
+    sweep = {code: 0.12 - 0.006 * code for code in range(16)}
+    found = figures(*synthetic.make(chosen=2, sweep=sweep))
+    assert found["best_code"] == 0
+    assert found["cal_loss_db"] == pytest.approx(20 * math.log10(0.12 / 0.108), abs=0.05)
+
+
+@pytest.mark.parametrize("best", [0, 15])
+def test_best_code_found_at_either_end(best):
+    sweep = {code: 0.1 - 0.003 * abs(code - best) for code in range(16)}
+    found = figures(*synthetic.make(chosen=7, sweep=sweep))
+    assert found["best_code"] == best
+    assert found["cal_loss_db"] > 0
+
+
+def test_swapped_if_sign_gives_the_same_power():
+    time, wave = synthetic.make()
+    swapped = dict(wave, ifp=wave["ifn"], ifn=wave["ifp"])
+    assert figures(time, swapped)["gain_db"] == pytest.approx(figures(time, wave)["gain_db"], abs=1e-9)
+
+
+def test_enable_that_never_rises_fails():
+    time, wave = synthetic.make()
+    with pytest.raises(waves.WaveError):
+        figures(time, dict(wave, en=wave["en"] * 0))
+
+
+def test_search_that_never_ends_fails():
+    time, wave = synthetic.make()
+    with pytest.raises(waves.WaveError):
+        figures(time, dict(wave, busy=wave["busy"] * 0))
+
+
+def test_short_sweep_fails():
+    time, wave = synthetic.make()
+    keep = time < 470e-9
+    with pytest.raises(waves.WaveError):
+        figures(time[keep], {name: value[keep] for name, value in wave.items()})
+
+
+def test_main_reads_the_run_folder(tmp_path, capsys):
+    time, wave = synthetic.make(chosen=9)
+    synthetic.write(tmp_path / "wake.txt", time, wave)
+    (tmp_path / "run.log").write_text("Total CPU time (seconds) = 12.5\n")
+    assert wake.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "code = 9" in printed
+    assert "cpu_s = 12.5" in printed
+
+
+def test_main_fails_without_its_file(tmp_path, capsys):
+    assert wake.main([str(tmp_path)]) == 1
+    assert "Error" in capsys.readouterr().out
