@@ -4,6 +4,7 @@ tanrx5 wake-up, calibration and conversion gain
 * ==============================================================================
 
 .include ../ip/tanrx5.spice
+.include ../ip/cal_logic_cosim.spice
 .include ../ip/lna.spice
 .include ../ip/bank.spice
 .include ../ip/mixer.spice
@@ -17,7 +18,7 @@ tanrx5 wake-up, calibration and conversion gain
 .param f_lo      = 4.25e9
 .param rf_dbm    = -40
 .param lo_dbm    = -3
-.param tone_emf  = 0.2
+.param tone_emf  = 0.36
 .param t_en      = 5n
 .param t_sweep   = 420n
 .param t_code    = 6n
@@ -25,6 +26,9 @@ tanrx5 wake-up, calibration and conversion gain
 * ---- supplies --------------------------------------------------------------------
 Vvcc   vcc   0  {vdd}
 Vvddl  vddl  0  {vddl}
+* The bench's drivers have a supply of their own, left out of the front end's
+* current.
+Vdrv   vddl_drv  0  {vddl}
 
 * ---- RF and LO from 100 ohm differential ----------------------------------------
 * The EMF of a source that delivers P into its matched load is sqrt(8 P R).
@@ -54,13 +58,13 @@ Vf0    f0_src    0  pulse(0 {vddl} {t_sweep + 1 * t_code} 100p 100p {1 * t_code 
 Vf1    f1_src    0  pulse(0 {vddl} {t_sweep + 2 * t_code} 100p 100p {2 * t_code - 100p} {4 * t_code})
 Vf2    f2_src    0  pulse(0 {vddl} {t_sweep + 4 * t_code} 100p 100p {4 * t_code - 100p} {8 * t_code})
 Vf3    f3_src    0  pulse(0 {vddl} {t_sweep + 8 * t_code} 100p 100p {8 * t_code - 100p} {16 * t_code})
-Xden   en      en_src    vddl 0  sg13g2_buf_2
-Xdclk  clk     clk_src   vddl 0  sg13g2_buf_2
-Xdfrc  force   force_src vddl 0  sg13g2_buf_2
-Xdf0   fcode0  f0_src    vddl 0  sg13g2_buf_2
-Xdf1   fcode1  f1_src    vddl 0  sg13g2_buf_2
-Xdf2   fcode2  f2_src    vddl 0  sg13g2_buf_2
-Xdf3   fcode3  f3_src    vddl 0  sg13g2_buf_2
+Xden   en      en_src    vddl_drv 0  sg13g2_buf_2
+Xdclk  clk     clk_src   vddl_drv 0  sg13g2_buf_2
+Xdfrc  force   force_src vddl_drv 0  sg13g2_buf_2
+Xdf0   fcode0  f0_src    vddl_drv 0  sg13g2_buf_2
+Xdf1   fcode1  f1_src    vddl_drv 0  sg13g2_buf_2
+Xdf2   fcode2  f2_src    vddl_drv 0  sg13g2_buf_2
+Xdf3   fcode3  f3_src    vddl_drv 0  sg13g2_buf_2
 
 * ---- front end and its IF load -----------------------------------------------------
 Xtop   rfp rfn calp caln lop lon ifp ifn en clk force fcode0 fcode1 fcode2 fcode3

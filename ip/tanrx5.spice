@@ -10,9 +10,9 @@
 * it works. shift moves the tank resonance, in percent, through its inductance.
 .param f_rf      = 5.2e9
 .param f_if      = 0.95e9
-.param l_bond    = 1.0n
+.param l_bond    = 1.5n
 .param l_emitter = 0.3n
-.param l_tank    = '0.8n / (1 + shift / 100)**2'
+.param l_tank    = '0.8n/(1+shift/100)**2'
 .param l_vi      = 3.7n
 .param l_if      = 71n
 .param q_coil    = 10
@@ -53,21 +53,11 @@ Xbias en vbl vcas vbm vlo idet vcc vddl gnd  bias
 Xdet  tankp tankn det_en sel trk clk cmp idet vddl gnd  detector
 
 * ---- calibration logic -----------------------------------------------------------
-* The d_cosim port lists run from the most significant bit of the wrapper's
-* vectors down.
-Ain   [fcode3 fcode2 fcode1 fcode0 force cmp en clk]
-+     [d_fcode3 d_fcode2 d_fcode1 d_fcode0 d_force d_cmp d_en d_clk]  logic_in
-Alog  [d_fcode3 d_fcode2 d_fcode1 d_fcode0 d_force d_cmp d_en d_clk]
-+     [d_busy d_det_en d_trk d_sel d_b3 d_b2 d_b1 d_b0] null  cal_search
-Aout  [d_busy d_det_en d_trk d_sel d_b3 d_b2 d_b1 d_b0]
-+     [l_busy l_det_en l_trk l_sel l_b3 l_b2 l_b1 l_b0]  logic_out
-
-.model logic_in   adc_bridge in_low=0.45 in_high=0.75 rise_delay=20p fall_delay=20p
-.model cal_search d_cosim    simulation="$ROOT/build/cosim/cal_search_cosim.so"
-.model logic_out  dac_bridge out_low=0 out_high=1.2 t_rise=30p t_fall=30p input_load=1f
+* The bench includes either the co-simulated logic or its synthesized gates.
+Xlogic clk en cmp force fcode0 fcode1 fcode2 fcode3 l_b0 l_b1 l_b2 l_b3 l_sel l_trk
++      l_det_en l_busy vddl gnd  cal_logic
 
 * ---- output buffers ----------------------------------------------------------------
-* The bridge drives a kit buffer, whose own edges and supply reach the blocks.
 Xbuf_b0   b0      l_b0      vddl gnd  sg13g2_buf_2
 Xbuf_b1   b1      l_b1      vddl gnd  sg13g2_buf_2
 Xbuf_b2   b2      l_b2      vddl gnd  sg13g2_buf_2

@@ -1,0 +1,64 @@
+# ==============================================================================
+# Makefile  Build, simulation and sign-off targets of tanrx5
+# ==============================================================================
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+SHIFT   ?= 0
+CORNER  ?= tt
+CONFIG  := signoff/tanrx5.toml
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+RTL     := rtl/cal_search.sv
+PORTS   := clk=clk en=en cmp=cmp force=force_code fcode0=fcode[0] fcode1=fcode[1] \
+           fcode2=fcode[2] fcode3=fcode[3] b0=b[0] b1=b[1] b2=b[2] b3=b[3] sel=sel \
+           trk=trk det_en=det_en busy=busy vddl gnd
+WAKE_RUN = build/signoff/tanrx5.sim.wake/spec/wake
+
+.PHONY: all typ cal test pytest logic-test signoff clean
+
+all: build/cosim/cal_search_cosim.so build/logic/cal_logic_gates.spice
+
+# ---- logic ---------------------------------------------------------------------
+# vlnggen builds in the current folder, so it runs inside build/cosim.
+build/cosim/cal_search_cosim.so: rtl/cal_search_cosim.v $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/cal_search_cosim.v ../../$(RTL) > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	test -s $@
+
+build/logic/cal_search.json: $(RTL) flow/synth.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+build/logic/cal_logic_gates.spice: build/logic/cal_search.json flow/spice_netlist.py
+	$(PYTHON) flow/spice_netlist.py $< $(KIT_CELLS) cal_logic "$(PORTS)" $@
+
+# ---- daily runs ------------------------------------------------------------------
+typ: all
+	signoff sim $(CONFIG) wake --corner tt --out build/signoff/tanrx5.sim.wake
+	@$(PYTHON) -m tanrx5.wake $(WAKE_RUN)/tt | grep -E '^(code|if_dbm|gain_db) ='
+
+cal: all
+	signoff sim $(CONFIG) wake --corner $(CORNER) --at shift=$(SHIFT) --out build/signoff/tanrx5.sim.wake
+	@$(PYTHON) -m tanrx5.wake $(WAKE_RUN)/$(CORNER)_shift=$(SHIFT) --detail
+
+# ---- tests -------------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic-test:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_cal_search tests/logic/tb_cal_search.sv $(RTL)
+	vvp -n build/logic/tb_cal_search | tee build/logic/tb_cal_search.log
+	grep -q '^failures = 0$$' build/logic/tb_cal_search.log
+
+signoff: all
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+test: pytest logic-test signoff
+
+clean:
+	rm -rf build

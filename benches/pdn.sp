@@ -1,0 +1,68 @@
+tanrx5 power-down current with the logic as gates
+* ==============================================================================
+* pdn.sp  Supply current with en low and the clock running
+* ==============================================================================
+
+.include ../ip/tanrx5.spice
+.include ../build/logic/cal_logic_gates.spice
+.include ../ip/lna.spice
+.include ../ip/bank.spice
+.include ../ip/mixer.spice
+.include ../ip/bias.spice
+.include ../ip/detector.spice
+
+.param vdd      = 2.5
+.param vddl     = 1.2
+.param shift    = 0
+.param f_rf     = 5.2e9
+.param f_lo     = 4.25e9
+.param lo_dbm   = -3
+.param t_start  = 50n
+.param t_stop   = 150n
+
+* ---- supplies --------------------------------------------------------------------
+Vvcc   vcc   0  {vdd}
+Vvddl  vddl  0  {vddl}
+* The bench's drivers have a supply of their own, left out of the front end's
+* current.
+Vdrv   vddl_drv  0  {vddl}
+
+* ---- RF port terminated, LO running ----------------------------------------------
+.param lo_emf = 'sqrt(8 * 100 * 1e-3 * 10**(lo_dbm / 10))'
+Rrfp   rfp  0  50
+Rrfn   rfn  0  50
+Rcalp  calp 0  50
+Rcaln  caln 0  50
+Vlo    lo_src  0  dc 0 sin(0 {lo_emf / 2} {f_lo})
+Elo    lo_inv  0  lo_src 0 -1
+Rlop   lo_src  lop  50
+Rlon   lo_inv  lon  50
+
+* ---- enable low, clock running, through kit buffers --------------------------------
+Ven    en_src    0  0
+Vclk   clk_src   0  pulse(0 {vddl} 0 100p 100p 4.9n 10n)
+Vzero  zero      0  0
+Xden   en      en_src  vddl_drv 0  sg13g2_buf_2
+Xdclk  clk     clk_src vddl_drv 0  sg13g2_buf_2
+Xdfrc  force   zero    vddl_drv 0  sg13g2_buf_2
+Xdf0   fcode0  zero    vddl_drv 0  sg13g2_buf_2
+Xdf1   fcode1  zero    vddl_drv 0  sg13g2_buf_2
+Xdf2   fcode2  zero    vddl_drv 0  sg13g2_buf_2
+Xdf3   fcode3  zero    vddl_drv 0  sg13g2_buf_2
+
+* ---- front end and its IF load -----------------------------------------------------
+Xtop   rfp rfn calp caln lop lon ifp ifn en clk force fcode0 fcode1 fcode2 fcode3
++      busy vcc vddl 0  tanrx5
+Rload  ifp  ifn  1k
+Cload  ifp  ifn  0.2p
+
+.save i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)
+.tran 5p {t_stop} 0 20p
+.meas tran vcc_ua   avg par('-1e6 * i(vvcc)')  from={t_start} to={t_stop}
+.meas tran vddl_ua  avg par('-1e6 * i(vvddl)') from={t_start} to={t_stop}
+.meas tran lna_ua   avg par('1e6 * (i(xtop.ltp) + i(xtop.ltn))')   from={t_start} to={t_stop}
+.meas tran mixer_ua avg par('1e6 * (i(xtop.lifp) + i(xtop.lifn))') from={t_start} to={t_stop}
+.meas tran idd_ua   param='vcc_ua + vddl_ua'
+.meas tran other_vcc_ua param='vcc_ua - lna_ua - mixer_ua'
+
+.end

@@ -1,0 +1,45 @@
+* ==============================================================================
+* lna.spice  Differential cascode LNA with emitter degeneration
+* ==============================================================================
+
+.subckt lna inp inn degp degn outp outn calp caln vbl vcas vcc gnd
+
+* ---- input pair and cascode --------------------------------------------------
+Xq1p   cp    bp    degp  gnd  npn13G2 Nx=4   $ 2.5 mA, 0.6 mA a unit near peak fT
+Xq1n   cn    bn    degn  gnd  npn13G2 Nx=4   $ 2.5 mA, 0.6 mA a unit near peak fT
+Xq2p   outp  vcas  cp    gnd  npn13G2 Nx=4   $ same density as the input device
+Xq2n   outn  vcas  cn    gnd  npn13G2 Nx=4   $ same density as the input device
+
+* ---- input network -----------------------------------------------------------
+* DC block 1.0 pF, bottom plate on the pad side. The base settles with a time
+* constant of 1.9 ns or less at every corner
+Xblkp  bp    inp   cap_cmim  w=26u   l=26u
+Xblkn  bn    inn   cap_cmim  w=26u   l=26u
+* Input-to-emitter 0.36 pF sets the real part with Le and Lb. It sits ahead of
+* the DC block, so it needs no charge at enable and does not shunt rb.
+Xinep  inp   degp  cap_cmim  w=15.5u l=15.5u
+Xinen  inn   degn  cap_cmim  w=15.5u l=15.5u
+
+* ---- base feed ---------------------------------------------------------------
+* 1.5 kohm, a quarter of the replica's feed in the bias cell
+Xrbp   vbl   bp    gnd  rppd  w=1u  l=5.6u
+Xrbn   vbl   bn    gnd  rppd  w=1u  l=5.6u
+
+* ---- calibration coupling ----------------------------------------------------
+* 18 fF, so 0.18 V from 50 ohm a side gives about 0.125 V at the tank
+Xcalp  bp    calp  cap_cmim  w=3.4u  l=3.4u
+Xcaln  bn    caln  cap_cmim  w=3.4u  l=3.4u
+
+* ---- cascode base bypass -----------------------------------------------------
+* 1.5 pF, 20 ohm at 5.2 GHz for the common mode
+Xbyp   vcas  gnd   cap_cmim  w=32u   l=32u
+
+* ---- wire estimates ----------------------------------------------------------
+Cwip   inp   gnd   5f   $ wire estimate, pad to DC block
+Cwin   inn   gnd   5f   $ wire estimate, pad to DC block
+Cwbp   bp    gnd   3f   $ wire estimate, base
+Cwbn   bn    gnd   3f   $ wire estimate, base
+Cwop   outp  gnd   5f   $ wire estimate, collector to tank
+Cwon   outn  gnd   5f   $ wire estimate, collector to tank
+
+.ends lna
