@@ -20,8 +20,16 @@ tanrx5 wake-up, calibration and conversion gain
 .param lo_dbm    = -3
 .param tone_emf  = 0.36
 .param t_en      = 5n
-.param t_sweep   = 420n
 .param t_code    = 6n
+* en_drop = 1 drops en for 30 ns at code 7 of the first search. rf_beat = 1
+* moves the RF 5 MHz above the tone and starts it in antiphase to the tone.
+.param en_drop   = 0
+.param rf_beat   = 0
+.param t_drop    = 't_en + 200n'
+.param t_last_en = 't_en + en_drop * 230n'
+.param t_sweep   = 't_last_en + 415n'
+.param t_stop    = 't_sweep + 100n'
+.csparam t_last_en = 't_last_en'
 
 * ---- supplies --------------------------------------------------------------------
 Vvcc   vcc   0  {vdd}
@@ -34,7 +42,8 @@ Vdrv   vddl_drv  0  {vddl}
 * The EMF of a source that delivers P into its matched load is sqrt(8 P R).
 .param rf_emf = 'sqrt(8 * 100 * 1e-3 * 10**(rf_dbm / 10))'
 .param lo_emf = 'sqrt(8 * 100 * 1e-3 * 10**(lo_dbm / 10))'
-Vrf    rf_src  0  dc 0 sin(0 {rf_emf / 2} {f_rf})
+* The RF stops when the forced sweep starts, so the sweep sees the tone alone.
+Brf    rf_src  0  v = '{rf_emf / 2} * sin(6.2832 * ({f_rf} + {rf_beat} * 5e6) * time + {rf_beat} * 3.1416) * (time < {t_sweep} ? 1 : 0)'
 Erf    rf_inv  0  rf_src 0 -1
 Rrfp   rf_src  rfp  50
 Rrfn   rf_inv  rfn  50
@@ -51,7 +60,8 @@ Rcalp  tone_p  calp  50
 Rcaln  tone_n  caln  50
 
 * ---- enable, clock and code override through kit buffers ---------------------
-Ven    en_src    0  pwl(0 0 {t_en} 0 {t_en + 100p} {vddl})
+Ven    en_src    0  pwl(0 0 {t_en} 0 {t_en + 100p} {vddl} {t_drop} {vddl} {t_drop + 100p} {vddl * (1 - en_drop)}
++                       {t_drop + 30n} {vddl * (1 - en_drop)} {t_drop + 30.1n} {vddl})
 Vclk   clk_src   0  pulse(0 {vddl} 0 100p 100p 4.9n 10n)
 Vforce force_src 0  pwl(0 0 {t_sweep} 0 {t_sweep + 100p} {vddl})
 Vf0    f0_src    0  pulse(0 {vddl} {t_sweep + 1 * t_code} 100p 100p {1 * t_code - 100p} {2 * t_code})
@@ -75,10 +85,28 @@ Cload  ifp  ifn  0.2p
 .save v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 +     v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
 +     i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)
++     v(xtop.xlna.cp) v(xtop.xlna.cn) v(xtop.degp) v(xtop.degn)
++     v(xtop.xmix.quad_p) v(xtop.xmix.quad_n) v(xtop.vdegp) v(xtop.vdegn)
 
-.tran 2p 520n 0 5p
+.tran 2p {t_stop} 0 5p
 .control
 run
+
+* ---- largest VCE of the signal-path NPNs once biased ---------------------------
+* From 60 ns after the last enable edge to the end, tone and forced sweep included.
+let vce_in   = max(v(xtop.xlna.cp) - v(xtop.degp), v(xtop.xlna.cn) - v(xtop.degn))
+let vce_cas  = max(v(xtop.tankp) - v(xtop.xlna.cp), v(xtop.tankn) - v(xtop.xlna.cn))
+let vce_vi   = max(v(xtop.xmix.quad_p) - v(xtop.vdegp), v(xtop.xmix.quad_n) - v(xtop.vdegn))
+let vce_quad = max(max(v(ifp), v(ifn)) - v(xtop.xmix.quad_p), max(v(ifp), v(ifn)) - v(xtop.xmix.quad_n))
+let vce_all  = max(max(vce_in, vce_cas), max(vce_vi, vce_quad))
+let t_from   = t_last_en + 60n
+meas tran vce_max_v max vce_all from=$&t_from
+meas tran vce_lna_in_v max vce_in from=$&t_from
+meas tran vce_cascode_v max vce_cas from=$&t_from
+meas tran vce_vi_v max vce_vi from=$&t_from
+meas tran vce_quad_v max vce_quad from=$&t_from
+meas tran vce_min_v min vce_all from=$&t_from
+
 wrdata wake.txt v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 + v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
 + i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)

@@ -72,8 +72,13 @@ def forced_sweep(time, wave, t_force, threshold):
 
 def measure(time, wave, report=print, detail=False):
     threshold = logic_level(wave["en"])
-    t_enable = waves.crossing(time, wave["en"], threshold)
-    t_force = waves.crossing(time, wave["force"], threshold, after=t_enable)
+    t_force = waves.crossing(time, wave["force"], threshold)
+    # The last enable edge ahead of the sweep starts the search that counts.
+    rising = [when for when in waves.crossings(time, wave["en"], threshold)
+              if when < t_force and waves.level_at(time, wave["en"], when + 50e-12) > threshold]
+    if not rising:
+        raise waves.WaveError("en never rises ahead of the forced sweep")
+    t_enable = rising[-1]
     t_done = waves.crossing(time, wave["busy"], threshold, rising=False, after=t_enable)
     t_window = t_force - GAIN_WINDOW
     if t_window < t_done:

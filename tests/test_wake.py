@@ -101,3 +101,12 @@ def test_main_reads_the_run_folder(tmp_path, capsys):
 def test_main_fails_without_its_file(tmp_path, capsys):
     assert wake.main([str(tmp_path)]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+def test_settling_counts_from_the_last_enable_edge():
+    # en drops from 100 to 130 ns; the IF settles at 300 ns, 170 ns after the restart.
+    time, wave = synthetic.make(settle_at=300e-9)
+    wave["en"] = synthetic.step(time, synthetic.T_ENABLE) - synthetic.step(time, 100e-9) + synthetic.step(time, 130e-9)
+    wave["trk"] = synthetic.step(time, 185e-9) - synthetic.step(time, 195e-9)
+    found = figures(time, wave)
+    assert found["settle_ns"] == pytest.approx(170, abs=5)
