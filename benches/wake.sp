@@ -84,9 +84,10 @@ Cload  ifp  ifn  0.2p
 
 .save v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 +     v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
-+     i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)
++     i(vvcc) i(vvddl) l.xtop.ltp#branch l.xtop.ltn#branch l.xtop.lifp#branch l.xtop.lifn#branch
 +     v(xtop.xlna.cp) v(xtop.xlna.cn) v(xtop.degp) v(xtop.degn)
 +     v(xtop.xmix.quad_p) v(xtop.xmix.quad_n) v(xtop.vdegp) v(xtop.vdegn)
++     v(xtop.xmix.col_p) v(xtop.xmix.col_n)
 
 .tran 2p {t_stop} 0 5p
 .control
@@ -97,7 +98,8 @@ run
 let vce_in   = max(v(xtop.xlna.cp) - v(xtop.degp), v(xtop.xlna.cn) - v(xtop.degn))
 let vce_cas  = max(v(xtop.tankp) - v(xtop.xlna.cp), v(xtop.tankn) - v(xtop.xlna.cn))
 let vce_vi   = max(v(xtop.xmix.quad_p) - v(xtop.vdegp), v(xtop.xmix.quad_n) - v(xtop.vdegn))
-let vce_quad = max(max(v(ifp), v(ifn)) - v(xtop.xmix.quad_p), max(v(ifp), v(ifn)) - v(xtop.xmix.quad_n))
+let vce_quad = max(max(v(xtop.xmix.col_p), v(xtop.xmix.col_n)) - v(xtop.xmix.quad_p),
++                  max(v(xtop.xmix.col_p), v(xtop.xmix.col_n)) - v(xtop.xmix.quad_n))
 let vce_all  = max(max(vce_in, vce_cas), max(vce_vi, vce_quad))
 let t_from   = t_last_en + 60n
 meas tran vce_max_v max vce_all from=$&t_from
@@ -105,11 +107,16 @@ meas tran vce_lna_in_v max vce_in from=$&t_from
 meas tran vce_cascode_v max vce_cas from=$&t_from
 meas tran vce_vi_v max vce_vi from=$&t_from
 meas tran vce_quad_v max vce_quad from=$&t_from
-meas tran vce_min_v min vce_all from=$&t_from
+let vce_low  = min(min(min(v(xtop.xlna.cp) - v(xtop.degp), v(xtop.xlna.cn) - v(xtop.degn)),
++                    min(v(xtop.tankp) - v(xtop.xlna.cp), v(xtop.tankn) - v(xtop.xlna.cn))),
++                min(min(v(xtop.xmix.quad_p) - v(xtop.vdegp), v(xtop.xmix.quad_n) - v(xtop.vdegn)),
++                    min(min(v(xtop.xmix.col_p), v(xtop.xmix.col_n)) - v(xtop.xmix.quad_p),
++                        min(v(xtop.xmix.col_p), v(xtop.xmix.col_n)) - v(xtop.xmix.quad_n))))
+meas tran vce_min_v min vce_low from=$&t_from
 
 wrdata wake.txt v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 + v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
-+ i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)
++ i(vvcc) i(vvddl) l.xtop.ltp#branch l.xtop.ltn#branch l.xtop.lifp#branch l.xtop.lifn#branch
 rusage cputime
 .endc
 

@@ -18,7 +18,11 @@ XRbn   vbm   vib_n  gnd  rppd  w=1u  l=7.5u
 XQvip  quad_p  vib_p  degp  gnd  npn13G2  Nx=4
 XQvin  quad_n  vib_n  degn  gnd  npn13G2  Nx=4
 
-* ---- LO coupling and quad bias -----------------------------------------------
+* ---- LO termination, coupling and quad bias ------------------------------------
+* The port is terminated so that -3 dBm sets 0.32 V peak across it. Left open,
+* the LO doubles, and the rectified 2 fLO at the quad emitters and IF nodes
+* spreads the quad's VCE to 0.56 to 1.57 V at tt.
+XRlot  lop   lon    gnd  rppd  w=4u  l=1.27u    $ 100 ohm, the LO source's own
 * 0.3 pF against about 30 fF of quad input keeps 90 % of the LO swing
 XClop  lop   lob_p  cap_cmim  w=14.1u l=14.1u
 XClon  lon   lob_n  cap_cmim  w=14.1u l=14.1u
@@ -28,10 +32,17 @@ XRlon  vlo   lob_n  gnd  rppd  w=1u  l=7.5u
 
 * ---- switching quad -----------------------------------------------------------
 * Nx=2 each: 1.25 mA average per device, near peak fT, small LO load
-XQsw1  ifp   lob_p  quad_p  gnd  npn13G2  Nx=2
-XQsw2  ifn   lob_n  quad_p  gnd  npn13G2  Nx=2
-XQsw3  ifp   lob_n  quad_n  gnd  npn13G2  Nx=2
-XQsw4  ifn   lob_p  quad_n  gnd  npn13G2  Nx=2
+XQsw1  col_p  lob_p  quad_p  gnd  npn13G2  Nx=2
+XQsw2  col_n  lob_n  quad_p  gnd  npn13G2  Nx=2
+XQsw3  col_p  lob_n  quad_n  gnd  npn13G2  Nx=2
+XQsw4  col_n  lob_p  quad_n  gnd  npn13G2  Nx=2
+
+* ---- collector feed -----------------------------------------------------------
+* 50 ohm lowers the quad's VCE by 0.12 V, since without it the IF swing and the
+* rectified 2 fLO reach 1.71 V at ff, 2.625 V and 85 C. The quad is a current
+* source, so the IF voltage at the port is unchanged.
+XRcp   ifp   col_p  gnd  rppd  w=6u  l=0.89u    $ 50 ohm, 2.5 mA
+XRcn   ifn   col_n  gnd  rppd  w=6u  l=0.89u    $ 50 ohm, 2.5 mA
 
 * ---- wire estimates ------------------------------------------------------------
 Cw_quadp  quad_p  gnd  5f    $ wire estimate
