@@ -11,14 +11,10 @@ tanrx5 power-down current with the logic as gates
 .include ../ip/bias.spice
 .include ../ip/detector.spice
 
-.param vdd      = 2.5
-.param vddl     = 1.2
 .param shift    = 0
 .param f_rf     = 5.2e9
 .param f_lo     = 4.25e9
 .param lo_dbm   = -3
-.param t_start  = 50n
-.param t_stop   = 150n
 
 * ---- supplies --------------------------------------------------------------------
 Vvcc   vcc   0  {vdd}
@@ -56,13 +52,29 @@ Xtop   rfp rfn calp caln lop lon ifp ifn en clk force fcode0 fcode1 fcode2 fcode
 Rload  ifp  ifn  1k
 Cload  ifp  ifn  0.2p
 
-.save i(vvcc) i(vvddl) i(xtop.ltp) i(xtop.ltn) i(xtop.lifp) i(xtop.lifn)
-.tran 5p {t_stop} 0 20p
-.meas tran vcc_ua   avg par('-1e6 * i(vvcc)')  from={t_start} to={t_stop}
-.meas tran vddl_ua  avg par('-1e6 * i(vvddl)') from={t_start} to={t_stop}
-.meas tran lna_ua   avg par('1e6 * (i(xtop.ltp) + i(xtop.ltn))')   from={t_start} to={t_stop}
-.meas tran mixer_ua avg par('1e6 * (i(xtop.lifp) + i(xtop.lifn))') from={t_start} to={t_stop}
-.meas tran idd_ua   param='vcc_ua + vddl_ua'
-.meas tran other_vcc_ua param='vcc_ua - lna_ua - mixer_ua'
+* ---- supply currents ---------------------------------------------------------------
+* The coil currents are read in the control section, because a .meas expression cannot
+* name an inductor inside the top level.
+.control
+set num_threads=1
+save i(vvcc) i(vvddl) i(l.xtop.ltp) i(l.xtop.ltn) i(l.xtop.lifp) i(l.xtop.lifn)
+tran 5p 150n 0 20p
+let ivcc   = -1e6 * i(vvcc)
+let ivddl  = -1e6 * i(vvddl)
+let ilna   = 1e6 * (i(l.xtop.ltp) + i(l.xtop.ltn))
+let imixer = 1e6 * (i(l.xtop.lifp) + i(l.xtop.lifn))
+meas tran vcc_ua   avg ivcc   from=50n to=150n
+meas tran vddl_ua  avg ivddl  from=50n to=150n
+meas tran lna_ua   avg ilna   from=50n to=150n
+meas tran mixer_ua avg imixer from=50n to=150n
+let idd_ua = vcc_ua + vddl_ua
+let other_vcc_ua = vcc_ua - lna_ua - mixer_ua
+echo "vcc_ua = $&vcc_ua"
+echo "vddl_ua = $&vddl_ua"
+echo "lna_ua = $&lna_ua"
+echo "mixer_ua = $&mixer_ua"
+echo "other_vcc_ua = $&other_vcc_ua"
+echo "idd_ua = $&idd_ua"
+.endc
 
 .end

@@ -10,7 +10,7 @@ tanrx5 bias loop gain and phase margin
 
 .param f_rf      = 5.2e9
 .param f_if      = 0.95e9
-.param l_bond    = 1.0n
+.param l_bond    = 1.5n
 .param l_emitter = 0.3n
 .param l_tank    = 0.8n
 .param l_vi      = 3.7n

@@ -11,7 +11,7 @@ tanrx5 bias start-up with its loads
 
 .param f_rf      = 5.2e9
 .param f_if      = 0.95e9
-.param l_bond    = 1.0n
+.param l_bond    = 1.5n
 .param l_emitter = 0.3n
 .param l_tank    = 0.8n
 .param l_vi      = 3.7n
@@ -76,7 +76,7 @@ Xdet    tankp tankn det_en 0 0 0 cmp idet vddl 0  detector
 * last time it leaves a 1 % band counts.
 .control
 set num_threads=1
-save i(Ltp) i(Lifp) v(xdet.lowpass)
+save i(Ltp) i(Lifp) v(xdet.lowpass) vcas vlo tankp xlna.cp degp xmix.quad_p vdegp ifp
 tran 10p 150n
 let ilna  = i(Ltp)
 let imix  = i(Lifp)
@@ -98,6 +98,20 @@ let settle_ns = (settle - 5n) * 1e9
 let lna_ic_ma = lna_end * 1e3
 let mixer_ic_ma = mix_end * 1e3
 let det_idle_v = det_end
+
+* bias voltages and VCE at the end of the run
+let vce_cascode = v(tankp) - v(xlna.cp)
+let vce_input   = v(xlna.cp) - v(degp)
+let vce_quad    = v(ifp) - v(xmix.quad_p)
+let vce_vi      = v(xmix.quad_p) - v(vdegp)
+meas tran vcas_v     avg v(vcas)     from=140n to=150n
+meas tran vlo_v      avg v(vlo)      from=140n to=150n
+meas tran cascode_v  avg vce_cascode from=140n to=150n
+meas tran input_v    avg vce_input   from=140n to=150n
+meas tran quad_v     avg vce_quad    from=140n to=150n
+meas tran vi_v       avg vce_vi      from=140n to=150n
+let vce_max_v = max(max(cascode_v, input_v), max(quad_v, vi_v))
+
 echo "lna_settle_ns = $&lna_settle_ns"
 echo "mixer_settle_ns = $&mixer_settle_ns"
 echo "det_settle_ns = $&det_settle_ns"
@@ -105,6 +119,13 @@ echo "settle_ns = $&settle_ns"
 echo "lna_ic_ma = $&lna_ic_ma"
 echo "mixer_ic_ma = $&mixer_ic_ma"
 echo "det_idle_v = $&det_idle_v"
+echo "vcas_v = $&vcas_v"
+echo "vlo_v = $&vlo_v"
+echo "vce_cascode_v = $&cascode_v"
+echo "vce_input_v = $&input_v"
+echo "vce_quad_v = $&quad_v"
+echo "vce_vi_v = $&vi_v"
+echo "vce_max_v = $&vce_max_v"
 .endc
 
 .end

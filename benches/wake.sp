@@ -89,6 +89,9 @@ Cload  ifp  ifn  0.2p
 +     v(xtop.xmix.quad_p) v(xtop.xmix.quad_n) v(xtop.vdegp) v(xtop.vdegn)
 +     v(xtop.xmix.col_p) v(xtop.xmix.col_n)
 
+* reltol 1e-3 halves the CPU time of a wake run against 1e-4, with the step
+* still held to 5 ps, about 38 points a period at 5.2 GHz.
+.options reltol=1e-3
 .tran 2p {t_stop} 0 5p
 .control
 run

@@ -65,3 +65,31 @@ twice its matched swing. The rectified second harmonic at the quad's common
 emitters and at the IF nodes raised the quad's VCE past 1.6 V at tt and
 ff_cold in the wake bench. The port is now terminated in 100 ohm, which sets
 0.32 V peak at the quad for -3 dBm.
+
+3.2 LO termination came out at 150 ohm
+--------------------------------------
+
+The first LO termination was sized from the rppd sheet resistance alone and
+left out the resistor's end resistance, so it measured 150 ohm. Its length
+was cut to 1.27 um, which gives 99.8 ohm in the mixer bench.
+
+3.3 Quad VCE reached 1.6 V at the fast, hot crossing
+----------------------------------------------------
+
+With the port terminated, the quad still reached 1.603 V at ff_cold and
+1.711 V at ff, 85 C, 2.625 V in the mixer bench. The IF swing of 155 mV a
+side adds to a rectified 8.5 GHz component of about 137 mV on the quad's
+emitters and on the lightly loaded IF nodes. Each quad collector pair is now
+fed from its IF port through 50 ohm of rppd, which drops 0.12 V at 2.5 mA and
+leaves the IF port voltage unchanged because the quad is a current source.
+The mixer bench gives 1.590 V at the crossing and 0.646 V at ss_cold. The
+margin is thin at both ends, because vlo falls with temperature and spreads
+the quad's VCE by about 0.3 V over the corners.
+
+3.4 IF resonance read from the impedance peak
+---------------------------------------------
+
+The first mixer bench took the IF resonance from the peak of the impedance.
+With the 1 kohm load the loaded Q is near 1, so the peak sits about 4 %
+above the LC resonance. The bench now reads the zero-phase frequency
+(if_res_ghz) and prints the peak separately.

@@ -11,14 +11,15 @@ xpi2  enable  enb     vddl  vddl  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p  ad
 xni2  enable  enb     gnd   gnd   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ---- core ----------------------------------------------------------------------
+* The core current is the reference device's VGS over xr1. Both rise at ss and fall
+* at ff, so the current stays within 2 % over the corners, where a VBE or delta-VBE
+* over rppd would carry the resistor's full 10 % spread into the stages.
 xp0   gate    gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u  $ unit of 60 uA
-xp1   diode   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u
+xp1   sense   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u
 xp2   error   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u
 xp3   mirror  gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u
-xq2   diode   diode   emit  gnd   npn13G2 Nx=8                                                            $ eight times Q1
-xr1   emit    gnd     gnd   rppd  w=1u   l=7.03u                                                        $ 1.9 kohm, sets the delta-VBE share
-xr2   diode   gnd     gnd   rppd  w=0.5u l=64.9u                                                        $ 33 kohm, VBE share against the drift
-xq1   error   diode   gnd   gnd   npn13G2 Nx=1
+xr1   sense   gnd     gnd   rppd  w=1u   l=27.2u                                                        $ 7.1 kohm, 0.43 V at 60 uA
+xn1   error   sense   gnd   gnd   sg13_lv_nmos w=8u   l=1u    ng=1  as=2.72p  ad=2.72p  ps=16.7u pd=16.7u  $ moderate inversion, L for matching
 xmn   gate    loop    msrc  gnd   sg13_lv_nmos w=6u   l=1u    ng=1  as=2.04p  ad=2.04p  ps=12.7u pd=12.7u  $ loop amplifier
 xrlk  error   loop    gnd   rppd  w=1u   l=3u                                                           $ 0.8 kohm gate link, the loop's break point
 xnms  msrc    enable  gnd   gnd   sg13_lv_nmos w=6u   l=0.13u ng=2  as=1.59p  ad=1.59p  ps=10.1u pd=10.1u  $ 10 mV at 60 uA
@@ -27,27 +28,29 @@ xrz   zero    gnd     gnd   rppd  w=1u   l=1.5u                                 
 xqm   mirror  mirror  gnd   gnd   npn13G2 Nx=3                                                            $ reference of every NPN sink
 
 * ---- start-up ------------------------------------------------------------------
-* running is low until the core carries about half its current. While it is low the
-* kick charges the loop's high-impedance node and pulls the replica gate down. Pulling
-* the core's PMOS gates down instead makes Q1 sink the excess and stalls the loop.
+* running is low until the core carries about a fifth of its current. While it is low
+* the kick charges the loop's high-impedance node and pulls the replica gate down.
+* Pulling the core's PMOS gates down instead makes xn1 sink the excess and stalls the
+* loop. xnsd has its gate tied high, because an en-driven gate there couples enough
+* charge into running to hold the kick off for several ns.
 xpsd  running gate    vddl  vddl  sg13_lv_pmos w=6u   l=0.5u  ng=1  as=2.04p  ad=2.04p  ps=12.7u pd=12.7u  $ quarter of the core current
-xnsd  running enable  gnd   gnd   sg13_lv_nmos w=0.3u l=10u   ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ about 3 uA
-xpse  kicksrc enb     vddl  vddl  sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.7u pd=16.7u
-xpsu  error   running kicksrc vddl sg13_lv_pmos w=24u l=0.5u  ng=1  as=8.16p  ad=8.16p  ps=48.7u pd=48.7u  $ 3 pF to 0.5 V in about 5 ns
+xnsd  running vddl    gnd   gnd   sg13_lv_nmos w=0.3u l=10u   ng=1  as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ about 3 uA
+xpse  error   enb     kicksrc vddl sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p  ad=2.72p  ps=16.7u pd=16.7u
+xpsu  kicksrc running vddl  vddl  sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ 3 pF to 0.5 V in about 2 ns
 xpst  start   running vddl  vddl  sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 xnst  start   running gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 xnsr  rgate   start   rpull gnd   sg13_lv_nmos w=1u   l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ no deeper than the operating gate
 xnse  rpull   enable  gnd   gnd   sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 
 * ---- replica mirror ------------------------------------------------------------
-xqgr  rgate   mirror  gnd   gnd   npn13G2 Nx=6                                                            $ twice the core current
-xpgr  rgate   rgate   vddl  vddl  sg13_lv_pmos w=60u  l=0.6u  ng=12 as=12.1p  ad=12.1p  ps=69.9u pd=69.9u
+xqgr  rgate   mirror  gnd   gnd   npn13G2 Nx=12                                                           $ four times the core current
+xpgr  rgate   rgate   vddl  vddl  sg13_lv_pmos w=120u l=0.6u  ng=24 as=24.2p  ad=24.2p  ps=140u  pd=140u
 xprl  vbl     rgate   vddl  vddl  sg13_lv_pmos w=320u l=0.6u  ng=64 as=61.6p  ad=61.6p  ps=350u  pd=350u   $ saturated at 0.24 V, ss_cold
 xprm  vbm     rgate   vddl  vddl  sg13_lv_pmos w=320u l=0.6u  ng=64 as=61.6p  ad=61.6p  ps=350u  pd=350u   $ saturated at 0.24 V, ss_cold
 
 * ---- replicas ------------------------------------------------------------------
-* Each replica's collector is its base feed node, so it runs at VCE = vbl (0.83 to
-* 0.90 V) and cooler than its stage. The emitter resistors are four times the DC
+* Each replica's collector is its base feed node, so it runs at VCE = vbl (0.85 to
+* 0.91 V) and cooler than its stage. The emitter resistors are four times the DC
 * resistance of the stage's emitter coil (0.98 and 12.1 ohm at a Q of 10).
 xql   vbl     basel   reml  gnd   npn13G2 Nx=1
 xrel  reml    gnd     gnd   rppd  w=44u l=0.4u                                                          $ 3.9 ohm

@@ -50,11 +50,16 @@ Xevl_p3      nev2    enb     vddl    vddl    sg13_lv_pmos w=3u   l=0.13u ng=1 as
 Xmir_dio     pbias   pbias   vddl    vddl    sg13_lv_pmos w=24u  l=0.5u  ng=8 as=4.56e-12  ad=3.36e-12  ps=9.04e-06  pd=2.24e-06  $ keeps idet above 0.35 V at ss_cold
 Xidet_sw     pbias   det_en  idet    gnd     sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.36e-12  ad=1.36e-12  ps=8.68e-06  pd=8.68e-06  $ 35 mV drop at 100 uA
 Xmir_off     pbias   det_en  vddl    vddl    sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ holds mirror off
-Xmir_rep     nbias   pbias   vddl    vddl    sg13_lv_pmos w=4.8u l=0.5u  ng=2 as=1.632e-12 ad=6.72e-13  ps=6.16e-06  pd=5.6e-07   $ 20 uA to replica
-Xrep         nbias   nbias   gnd     gnd     sg13_lv_nmos w=20u  l=0.13u ng=4 as=4.8e-12   ad=2.8e-12   ps=1.192e-05 pd=1.12e-06  $ sets 64 uA in the squarer
+Xmir_rep     nbias   pbias   vddl    vddl    sg13_lv_pmos w=9.6u l=0.5u  ng=4 as=2.304e-12 ad=1.344e-12 ps=7.04e-06  pd=1.12e-06  $ 40 uA, slews the squarer gates in 5 ns
+Xrep         nbias   nbias   gnd     gnd     sg13_lv_nmos w=40u  l=0.13u ng=8 as=7.6e-12   ad=5.6e-12   ps=1.38e-05  pd=2.24e-06  $ sets 64 uA in the squarer
 Xrep_off     nbias   enb     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ clamps squarer off
 Xsnk_ref     nsink   pbias   vddl    vddl    sg13_lv_pmos w=1.2u l=0.5u  ng=1 as=4.08e-13  ad=4.08e-13  ps=3.08e-06  pd=3.08e-06  $ 5 uA
-Xsnk_off     nsink   enb     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ clamps sinks and cascode off
+Xsnk_dio     nsink   nsink   gnd     gnd     sg13_lv_nmos w=2.5u l=2.5u  ng=1 as=8.5e-13   ad=8.5e-13   ps=5.68e-06  pd=5.68e-06  $ same as the follower sinks
+Xsnk_off     nsink   enb     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ clamps sinks off
+Xcas_ref     ncas    pbias   vddl    vddl    sg13_lv_pmos w=1.2u l=0.5u  ng=1 as=4.08e-13  ad=4.08e-13  ps=3.08e-06  pd=3.08e-06  $ 5 uA
+Xcas_dio     ncas    ncas    ncasl   gnd     sg13_lv_nmos w=1.25u l=0.13u ng=1 as=4.25e-13 ad=4.25e-13  ps=3.18e-06  pd=3.18e-06  $ cascode's current density
+Xcas_rep     ncasl   ncasl   gnd     gnd     sg13_lv_nmos w=5u   l=0.13u ng=1 as=1.7e-12   ad=1.7e-12   ps=1.068e-05 pd=1.068e-05 $ squarer's current density
+Xcas_off     ncas    enb     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ clamps cascode off
 Xbias_p      nbias   gate_p  gnd     rppd    w=0.5u l=19u                 $ 10 kohm, 2.4 ns with the coupling
 Xbias_n      nbias   gate_n  gnd     rppd    w=0.5u l=19u                 $ 10 kohm, 2.4 ns with the coupling
 
@@ -65,9 +70,9 @@ Xcoup_p      inp     gate_p  cap_cmim w=11.5u l=11.5u                    $ 200 f
 Xcoup_n      inn     gate_n  cap_cmim w=11.5u l=11.5u                    $ 200 fF, 0.85 of the tank swing
 Xsq_p        sqd     gate_p  gnd     gnd     sg13_lv_nmos w=32u  l=0.13u ng=8 as=6.08e-12  ad=4.48e-12  ps=1.104e-05 pd=2.24e-06  $ weak inversion for square gain
 Xsq_n        sqd     gate_n  gnd     gnd     sg13_lv_nmos w=32u  l=0.13u ng=8 as=6.08e-12  ad=4.48e-12  ps=1.104e-05 pd=2.24e-06  $ weak inversion for square gain
-Xcas         lowpass nsink   sqd     gnd     sg13_lv_nmos w=16u  l=0.13u ng=4 as=3.84e-12  ad=2.24e-12  ps=9.92e-06  pd=1.12e-06  $ squarer drains near 0.3 V
+Xcas         lowpass ncas    sqd     gnd     sg13_lv_nmos w=16u  l=0.13u ng=4 as=3.84e-12  ad=2.24e-12  ps=9.92e-06  pd=1.12e-06  $ squarer drains at the replica's drain
 Xlp_src      lowpass pbias   vddl    vddl    sg13_lv_pmos w=10.8u l=0.5u ng=4 as=2.592e-12 ad=1.512e-12 ps=7.32e-06  pd=1.12e-06  $ 45 uA, 0.7 of the idle current
-Xload        vddl    lowpass gnd     rppd    w=0.5u l=25u                 $ 13 kohm, 2 ns with the hold load
+Xload        vddl    lowpass gnd     rppd    w=0.5u l=38.5u                 $ 20 kohm, 2 ns with the hold load
 Cw_gp        gate_p  gnd     2f                                           $ wire estimate
 Cw_gn        gate_n  gnd     2f                                           $ wire estimate
 Cw_lp        lowpass gnd     5f                                           $ wire estimate
@@ -106,14 +111,21 @@ Xsa_r3       sxa     evalb   gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as
 Xsa_r4       sxb     evalb   gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ reset
 
 * ---- output latch ------------------------------------------------------------
-Xq_n1        q       sob     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ logic
-Xq_n2        q       qb      gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ logic
-Xq_p1        q       sob     nq      vddl    sg13_lv_pmos w=2u   l=0.13u ng=1 as=6.8e-13   ad=6.8e-13   ps=4.68e-06  pd=4.68e-06  $ series pair
-Xq_p2        nq      qb      vddl    vddl    sg13_lv_pmos w=2u   l=0.13u ng=1 as=6.8e-13   ad=6.8e-13   ps=4.68e-06  pd=4.68e-06  $ series pair
-Xqb_n1       qb      soa     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ logic
-Xqb_n2       qb      q       gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ logic
-Xqb_p1       qb      soa     nqb     vddl    sg13_lv_pmos w=2u   l=0.13u ng=1 as=6.8e-13   ad=6.8e-13   ps=4.68e-06  pd=4.68e-06  $ series pair
-Xqb_p2       nqb     q       vddl    vddl    sg13_lv_pmos w=2u   l=0.13u ng=1 as=6.8e-13   ad=6.8e-13   ps=4.68e-06  pd=4.68e-06  $ series pair
+* Equal inverters load the latch nodes. Driving the set-reset latch directly
+* made their load depend on its state, which pulled the next decision towards the last.
+Xbfa_n       sab     soa     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ logic
+Xbfa_p       sab     soa     vddl    vddl    sg13_lv_pmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ logic
+Xbfb_n       sbb     sob     gnd     gnd     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13   ad=1.7e-13   ps=1.68e-06  pd=1.68e-06  $ logic
+Xbfb_p       sbb     sob     vddl    vddl    sg13_lv_pmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ logic
+
+Xq_p1        q       sab     vddl    vddl    sg13_lv_pmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ logic
+Xq_p2        q       qb      vddl    vddl    sg13_lv_pmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ logic
+Xq_n1        q       sab     nq      gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ series pair
+Xq_n2        nq      qb      gnd     gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ series pair
+Xqb_p1       qb      sbb     vddl    vddl    sg13_lv_pmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ logic
+Xqb_p2       qb      q       vddl    vddl    sg13_lv_pmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ logic
+Xqb_n1       qb      sbb     nqb     gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ series pair
+Xqb_n2       nqb     q       gnd     gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ series pair
 
 * cmp is low while disabled
 Xout_n1      cmp     qb      gnd     gnd     sg13_lv_nmos w=1u   l=0.13u ng=1 as=3.4e-13   ad=3.4e-13   ps=2.68e-06  pd=2.68e-06  $ drives the logic input
