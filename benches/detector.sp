@@ -106,6 +106,7 @@ Xdet    tankp tankn det_en sel trk clk cmp idet vddl_d 0 detector
 .meas tran decision_down_b param='cmp_5 > 0.5*vddl ? 1 : 0'
 .meas tran decision_up     param='decision_up_a * decision_up_b'
 .meas tran decision_down   param='decision_down_a * decision_down_b'
+.meas tran decisions_correct param='decision_up_a + decision_up_b + decision_down_a + decision_down_b'
 .meas tran cmp_off_ok      param='cmp_off < 0.1*vddl ? 1 : 0'
 .meas tran step_mv         param='1000*min(min(va_1 - vb_1, va_2 - vb_2), min(vb_4 - va_4, vb_5 - va_5))'
 .meas tran hold_offset_mv  param='1000*(va_3 - vb_3)'

@@ -55,18 +55,20 @@ Cload  ifp  ifn  0.2p
 * ---- supply currents ---------------------------------------------------------------
 * The coil currents are read in the control section, because a .meas expression cannot
 * name an inductor inside the top level.
+* The supplies are averaged over four clock periods after 20 ns, because the
+* front end starts from its power-down operating point.
 .control
 set num_threads=1
 save i(vvcc) i(vvddl) i(l.xtop.ltp) i(l.xtop.ltn) i(l.xtop.lifp) i(l.xtop.lifn)
-tran 5p 150n 0 20p
+tran 5p 60n 0 20p
 let ivcc   = -1e6 * i(vvcc)
 let ivddl  = -1e6 * i(vvddl)
 let ilna   = 1e6 * (i(l.xtop.ltp) + i(l.xtop.ltn))
 let imixer = 1e6 * (i(l.xtop.lifp) + i(l.xtop.lifn))
-meas tran vcc_ua   avg ivcc   from=50n to=150n
-meas tran vddl_ua  avg ivddl  from=50n to=150n
-meas tran lna_ua   avg ilna   from=50n to=150n
-meas tran mixer_ua avg imixer from=50n to=150n
+meas tran vcc_ua   avg ivcc   from=20n to=60n
+meas tran vddl_ua  avg ivddl  from=20n to=60n
+meas tran lna_ua   avg ilna   from=20n to=60n
+meas tran mixer_ua avg imixer from=20n to=60n
 let idd_ua = vcc_ua + vddl_ua
 let other_vcc_ua = vcc_ua - lna_ua - mixer_ua
 echo "vcc_ua = $&vcc_ua"

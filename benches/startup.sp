@@ -76,7 +76,7 @@ Xdet    tankp tankn det_en 0 0 0 cmp idet vddl 0  detector
 * last time it leaves a 1 % band counts.
 .control
 set num_threads=1
-save i(Ltp) i(Lifp) v(xdet.lowpass) vcas vlo tankp xlna.cp degp xmix.quad_p vdegp ifp
+save i(Ltp) i(Lifp) v(xdet.lowpass) vcas vlo tankp xlna.cp degp xmix.quad_p vdegp ifp xmix.col_p
 tran 10p 150n
 let ilna  = i(Ltp)
 let imix  = i(Lifp)
@@ -102,7 +102,7 @@ let det_idle_v = det_end
 * bias voltages and VCE at the end of the run
 let vce_cascode = v(tankp) - v(xlna.cp)
 let vce_input   = v(xlna.cp) - v(degp)
-let vce_quad    = v(ifp) - v(xmix.quad_p)
+let vce_quad    = v(xmix.col_p) - v(xmix.quad_p)
 let vce_vi      = v(xmix.quad_p) - v(vdegp)
 meas tran vcas_v     avg v(vcas)     from=140n to=150n
 meas tran vlo_v      avg v(vlo)      from=140n to=150n

@@ -22,9 +22,10 @@ tanrx5 wake-up, calibration and conversion gain
 .param t_en      = 5n
 .param t_code    = 6n
 * en_drop = 1 drops en for 30 ns at code 7 of the first search. rf_beat = 1
-* moves the RF 5 MHz above the tone and starts it in antiphase to the tone.
+* moves the RF 5 MHz above the tone and starts it rf_phase degrees from it.
 .param en_drop   = 0
 .param rf_beat   = 0
+.param rf_phase  = 180
 .param t_drop    = 't_en + 200n'
 .param t_last_en = 't_en + en_drop * 230n'
 .param t_sweep   = 't_last_en + 415n'
@@ -43,7 +44,7 @@ Vdrv   vddl_drv  0  {vddl}
 .param rf_emf = 'sqrt(8 * 100 * 1e-3 * 10**(rf_dbm / 10))'
 .param lo_emf = 'sqrt(8 * 100 * 1e-3 * 10**(lo_dbm / 10))'
 * The RF stops when the forced sweep starts, so the sweep sees the tone alone.
-Brf    rf_src  0  v = '{rf_emf / 2} * sin(6.2832 * ({f_rf} + {rf_beat} * 5e6) * time + {rf_beat} * 3.1416) * (time < {t_sweep} ? 1 : 0)'
+Brf    rf_src  0  v = '{rf_emf / 2} * sin(6.2832 * ({f_rf} + {rf_beat} * 5e6) * time + {rf_beat} * {rf_phase} * 3.1416 / 180) * (time < {t_sweep} ? 1 : 0)'
 Erf    rf_inv  0  rf_src 0 -1
 Rrfp   rf_src  rfp  50
 Rrfn   rf_inv  rfn  50
@@ -90,8 +91,10 @@ Cload  ifp  ifn  0.2p
 +     v(xtop.xmix.col_p) v(xtop.xmix.col_n)
 
 * reltol 1e-3 halves the CPU time of a wake run against 1e-4, with the step
-* still held to 5 ps, about 38 points a period at 5.2 GHz.
-.options reltol=1e-3
+* still held to 5 ps, about 38 points a period at 5.2 GHz. minbreak merges a
+* logic event with a time point that lands within 0.1 ps of it, which
+* otherwise can stop the run with a time step too small.
+.options reltol=1e-3 minbreak=1e-13
 .tran 2p {t_stop} 0 5p
 .control
 run
@@ -120,7 +123,7 @@ meas tran vce_min_v min vce_low from=$&t_from
 wrdata wake.txt v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 + v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
 + i(vvcc) i(vvddl) l.xtop.ltp#branch l.xtop.ltn#branch l.xtop.lifp#branch l.xtop.lifn#branch
-rusage cputime
+rusage time
 .endc
 
 .end

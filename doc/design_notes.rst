@@ -93,3 +93,80 @@ The first mixer bench took the IF resonance from the peak of the impedance.
 With the 1 kohm load the loaded Q is near 1, so the peak sits about 4 %
 above the LC resonance. The bench now reads the zero-phase frequency
 (if_res_ghz) and prints the peak separately.
+
+4. Bias cell
+============
+
+4.1 Currents spread past 10 % over the corners
+----------------------------------------------
+
+A core current set by VBE or delta-VBE across rppd carries the resistor's
+spread of plus or minus 10 % and its drift, which alone fills the window of
+the collector-current rows. The reference is now an NMOS gate-source voltage
+across rppd. The gate-source voltage rises at ss and falls at ff together
+with the resistor, so the core current moves by about 2 % over the corners.
+The startup bench gives LNA and mixer currents of 2.34 to 2.69 mA over the
+four corners (schematic).
+
+4.2 Start-up kick too weak
+--------------------------
+
+The kick transistor's gate coupled the kick node into the running signal, and
+an enable-driven gate injected charge there as well, so running rose to 0.6
+to 0.7 V, the kick weakened and the core started 8 to 10 ns after en. The
+PMOS gated by running now sits at vddl and is smaller, and the gate that was
+driven by en is tied to vddl. The core settles 6 to 9 ns after en.
+
+4.3 Replica gate settled slowly
+-------------------------------
+
+The replica PMOS gate carries about 5 pF, which 120 uA charged with a time
+constant near 3.3 ns and an overshoot. The diode current of that gate was
+doubled, and the gate settles about 10 ns after en.
+
+5. Detector
+===========
+
+5.1 Sink gate node without a diode
+----------------------------------
+
+The follower sinks and the cascode gate hung on a node fed by 5 uA with no
+diode, which drifted to vddl. The detector drew 357 uA and the squarer drains
+sat at 0.6 V. A diode now sets the node, and a separate 5 uA reference with
+two stacked diodes sets the cascode gate, so the squarer drains sit at the
+replica's drain voltage.
+
+5.2 Comparator repeated its last decision
+-----------------------------------------
+
+The latch nodes drove the output set-reset latch directly, whose load
+depended on its state, so the comparator repeated its previous decision.
+Equal inverters now follow the latch nodes and drive a NAND set-reset latch.
+
+5.3 Detector step below 30 mV
+-----------------------------
+
+At a 0.10 V tank amplitude the step was 29 mV. The load resistor was raised
+from 13 to 20 kohm, which puts the idle output near 0.85 V and gives a step
+of 44 to 58 mV over the corners in the detector bench (schematic).
+
+5.4 Idle output still settling at code 0
+----------------------------------------
+
+A 20 uA replica slewed the squarer gates through the coupling capacitors and
+left the idle output 2.6 mV off 30 ns after det_en. The replica now runs at
+40 uA with the same current density.
+
+5.5 Bench results followed the time step
+----------------------------------------
+
+Without a maximum step, ngspice took long steps and moved the held levels by
+8 mV and the step by 2 mV. The detector bench now holds the step to 5 ps.
+
+5.6 Bench read the decision with the wrong sense
+------------------------------------------------
+
+The comparator output is high when hold A has the larger amplitude, which is
+the lower voltage. The first detector bench counted the wrong decision as a
+pass. The bench now checks all four cases (new sample on A or B, larger or
+smaller) against the logic's own reading of cmp and sel.

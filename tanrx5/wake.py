@@ -41,6 +41,9 @@ def code_at(time, wave, when, threshold):
 
 def if_dbm(time, wave, start, stop):
     volts = waves.amplitude(time, wave["ifp"] - wave["ifn"], F_IF, start, stop)
+    # A balanced mixer that is still off gives exactly zero.
+    if volts == 0:
+        return -math.inf
     return 10 * math.log10(volts**2 / (2 * R_LOAD) / 1e-3)
 
 
@@ -139,7 +142,8 @@ def measure(time, wave, report=print, detail=False):
 
 
 def cpu_seconds(log):
-    found = re.findall(r"(?i)total cpu time[^=]*=\s*([0-9.eE+-]+)", log.read_text(errors="replace")) if log.is_file() else []
+    # ngspice's "rusage time" gives the CPU seconds spent in the analyses.
+    found = re.findall(r"(?i)total analysis time[^=]*=\s*([0-9.eE+-]+)", log.read_text(errors="replace")) if log.is_file() else []
     if not found:
         raise waves.WaveError(f"{log}: no CPU time")
     return float(found[-1])

@@ -4,6 +4,8 @@
 
 import math
 
+import numpy as np
+
 import pytest
 
 from tanrx5 import wake, waves
@@ -91,7 +93,7 @@ def test_short_sweep_fails():
 def test_main_reads_the_run_folder(tmp_path, capsys):
     time, wave = synthetic.make(chosen=9)
     synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Total CPU time (seconds) = 12.5\n")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
     assert wake.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "code = 9" in printed
@@ -110,3 +112,13 @@ def test_settling_counts_from_the_last_enable_edge():
     wave["trk"] = synthetic.step(time, 185e-9) - synthetic.step(time, 195e-9)
     found = figures(time, wave)
     assert found["settle_ns"] == pytest.approx(170, abs=5)
+
+
+def test_silent_if_before_the_mixer_wakes():
+    # A balanced mixer that is still off gives exactly zero at the IF.
+    time, wave = synthetic.make(settle_at=250e-9)
+    quiet = time < 40e-9
+    wave["ifp"] = np.where(quiet, 2.45, wave["ifp"])
+    wave["ifn"] = np.where(quiet, 2.45, wave["ifn"])
+    found = figures(time, wave)
+    assert found["settle_ns"] == pytest.approx(245, abs=5)
