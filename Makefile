@@ -35,12 +35,12 @@ build/logic/cal_logic_gates.spice: build/logic/cal_search.json flow/spice_netlis
 
 # ---- daily runs ------------------------------------------------------------------
 typ: all
-	signoff sim $(CONFIG) wake --corner tt --out build/signoff/tanrx5.sim.wake
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --out build/signoff/tanrx5.sim.wake
 	@$(PYTHON) -m tanrx5.wake $(WAKE_RUN)/tt | grep -E '^(code|if_dbm|gain_db) ='
 
 cal: all
-	signoff sim $(CONFIG) wake --corner $(CORNER) --at shift=$(SHIFT) --out build/signoff/tanrx5.sim.wake
-	@$(PYTHON) -m tanrx5.wake $(WAKE_RUN)/$(CORNER)_shift=$(SHIFT) --detail
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 --at shift=$(SHIFT) --out build/signoff/tanrx5.sim.wake
+	@$(PYTHON) -m tanrx5.wake $$(ls -d $(WAKE_RUN)/$(CORNER)_shift_$(SHIFT)* | head -n 1) --detail
 
 # ---- tests -------------------------------------------------------------------------
 pytest:

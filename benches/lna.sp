@@ -19,6 +19,7 @@ tanrx5 LNA and tank into the loaded mixer input
 .param k0 = 0  k1 = 0  k2 = 0  k3 = 0
 
 .options sparse
+.csparam vgate = {vddl}
 
 * ---- supplies ----------------------------------------------------------------
 Vvcc   vcc   0  {vdd}
@@ -42,11 +43,14 @@ Len    degn   le_n   {l_emit}
 Ren    le_n   0      {6.2832 * f_rf * l_emit / q_coil}
 
 * ---- calibration port idle ---------------------------------------------------
-Rcalp  calp   0  50
-Rcaln  caln   0  50
+Vcp    cal_p  0  dc 0 ac 0
+Vcn    cal_n  0  dc 0 ac 0 180
+Rcalp  calp   cal_p  50
+Rcaln  caln   cal_n  50
 
 * ---- LNA, tank and bank ------------------------------------------------------
-Xlna   inp inn degp degn tankp tankn calp caln vbl vcas vcc 0  lna
+Xlna   inp inn degp degn tankp tankn calp caln mute vbl vcas vcc 0  lna
+Vmute  mute   0  dc 0
 Ltp    vcc    lt_p   {l_tank}
 Rtp    lt_p   tankp  {6.2832 * f_rf * l_tank / q_coil}
 Ltn    vcc    lt_n   {l_tank}
@@ -168,6 +172,33 @@ echo "code = $&code"
 echo "f0_ghz = $&f0_ghz"
 echo "ic_lna_ma = $ic_lna"
 echo "ic_mix_ma = $ic_mix"
+
+* ---- antenna mute ------------------------------------------------------------
+* Port and tone to the tank at 5.2 GHz, mute off and on. The tone's source has
+* the same unit EMF as the port's. Each ac run opens a new plot, so the levels
+* are carried in variables.
+ac lin 1 5.2e9 5.2e9
+let level = db(2 * (v(tankp) - v(tankn)))
+set rf_open = $&level
+alter @vmute[dc] = $&vgate
+ac lin 1 5.2e9 5.2e9
+let level = db(2 * (v(tankp) - v(tankn)))
+set rf_muted = $&level
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+alter @vcp[acmag] = 0.5
+alter @vcn[acmag] = 0.5
+ac lin 1 5.2e9 5.2e9
+let level = db(2 * (v(tankp) - v(tankn)))
+set tone_muted = $&level
+alter @vmute[dc] = 0
+ac lin 1 5.2e9 5.2e9
+let level = db(2 * (v(tankp) - v(tankn)))
+set tone_open = $&level
+let mute_rf_db = $rf_muted - $rf_open
+let mute_tone_db = $tone_muted - $tone_open
+echo "mute_rf_db = $&mute_rf_db"
+echo "mute_tone_db = $&mute_tone_db"
 .endc
 
 .end

@@ -57,6 +57,10 @@ Cload  ifp  ifn  0.2p
 * name an inductor inside the top level.
 * The supplies are averaged over four clock periods after 20 ns, because the
 * front end starts from its power-down operating point.
+* In power-down the stack nets float, and the operating point fails at the slow
+* corners. rshunt ties every node to ground through 1 Tohm, which adds at most
+* 2.6 pA a node.
+.options rshunt=1e12
 .control
 set num_threads=1
 save i(vvcc) i(vvddl) i(l.xtop.ltp) i(l.xtop.ltn) i(l.xtop.lifp) i(l.xtop.lifn)

@@ -25,7 +25,7 @@ Vdeten  det_en  0       {vddl}
 
 * ---- bias cell and its loads -------------------------------------------------------
 Xbias   en vbl vcas vbm vlo idet vcc vddl 0  bias
-Xlna    inp inn degp degn tankp tankn calp caln vbl vcas vcc 0  lna
+Xlna    inp inn degp degn tankp tankn calp caln 0 vbl vcas vcc 0  lna
 Lbp     rfp     lb_p    {l_bond}
 Rbp     lb_p    inp     {6.2832 * f_rf * l_bond / q_coil}
 Lbn     rfn     lb_n    {l_bond}

@@ -32,7 +32,7 @@ Xbuf_de det_en  en_src  vddl 0  sg13g2_buf_2
 Xbias   en vbl vcas vbm vlo idet vcc vddl 0  bias
 
 * ---- LNA with its ports and coils ------------------------------------------------
-Xlna    inp inn degp degn tankp tankn calp caln vbl vcas vcc 0  lna
+Xlna    inp inn degp degn tankp tankn calp caln 0 vbl vcas vcc 0  lna
 Lbp     rfp     lb_p    {l_bond}
 Rbp     lb_p    inp     {6.2832 * f_rf * l_bond / q_coil}
 Lbn     rfn     lb_n    {l_bond}

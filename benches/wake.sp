@@ -18,7 +18,9 @@ tanrx5 wake-up, calibration and conversion gain
 .param f_lo      = 4.25e9
 .param rf_dbm    = -40
 .param lo_dbm    = -3
-.param tone_emf  = 0.36
+* The tone reaches the tank 8.6 dB down while the mute shorts the port, and is
+* set for about 0.12 V at the tank at the best code at tt.
+.param tone_emf  = 0.97
 .param t_en      = 5n
 .param t_code    = 6n
 * en_drop = 1 drops en for 30 ns at code 7 of the first search. rf_beat = 1
@@ -29,7 +31,9 @@ tanrx5 wake-up, calibration and conversion gain
 .param t_drop    = 't_en + 200n'
 .param t_last_en = 't_en + en_drop * 230n'
 .param t_sweep   = 't_last_en + 415n'
-.param t_stop    = 't_sweep + 100n'
+* The run ends just after code 15, clear of any clock or code edge. An end
+* time on an edge can leave a last step of zero length.
+.param t_stop    = 't_sweep + 16 * t_code - 0.1n'
 .csparam t_last_en = 't_last_en'
 
 * ---- supplies --------------------------------------------------------------------
@@ -55,7 +59,11 @@ Rlon   lo_inv  lon  50
 
 * ---- synthesizer tone --------------------------------------------------------------
 * The synthesizer injects while busy or force is high, through 50 ohm a side.
-Btone  tone_p  0  v = '{tone_emf / 2} * sin(6.2832 * {f_rf} * time) * min(1, (v(busy) + v(force)) / {vddl})'
+* Its output stage turns on and off with a 2 ns time constant.
+Btctl  tctl_src  0  v = 'min(1, (v(busy) + v(force)) / {vddl})'
+Rtctl  tctl_src  tctl  2k
+Ctctl  tctl      0     1p
+Btone  tone_p  0  v = '{tone_emf / 2} * sin(6.2832 * {f_rf} * time) * v(tctl)'
 Etone  tone_n  0  tone_p 0 -1
 Rcalp  tone_p  calp  50
 Rcaln  tone_n  caln  50
@@ -123,7 +131,7 @@ meas tran vce_min_v min vce_low from=$&t_from
 wrdata wake.txt v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 + v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
 + i(vvcc) i(vvddl) l.xtop.ltp#branch l.xtop.ltn#branch l.xtop.lifp#branch l.xtop.lifn#branch
-rusage time
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

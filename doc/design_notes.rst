@@ -170,3 +170,51 @@ The comparator output is high when hold A has the larger amplitude, which is
 the lower voltage. The first detector bench counted the wrong decision as a
 pass. The bench now checks all four cases (new sample on A or B, larger or
 smaller) against the logic's own reading of cmp and sel.
+
+6. Whole front end
+==================
+
+6.1 Wake runs stopped with a time step too small
+------------------------------------------------
+
+Wake runs stopped at a logic output event, 1.15 ns after a clock edge, with
+"timestep too small" naming a saturated NPN of the bias cell. The stop came at
+the same instant whatever the bridge's edge rate, the integration method,
+gmin, abstol, rshunt or the HBT self-heating, and moved when the input
+bridge's delay was changed, so it is tied to the event time and not to a
+device. The accepted time point had landed within about 1 fs of the event.
+The wake bench now sets minbreak to 0.1 ps, which merges such a point with
+the event, and the runs go to the end.
+
+6.2 Wake run cost
+-----------------
+
+A wake run took about 9.5 CPU-minutes at reltol 1e-4 with a 5 ps step. At
+reltol 1e-3 the time points fall by half, and a run takes 6.2 to 6.7
+CPU-minutes at the four corners (cpu_s of the wake bench). That is still
+above the goal of 5 CPU-minutes. A 10 ps step saves little, because the
+step-size control then rejects a fifth of the points. The device
+evaluations take about 90 % of the time.
+
+6.3 Inductor currents and a silent IF
+-------------------------------------
+
+The first wake runs finished the transient and then wrote nothing, because
+an inductor inside the top level is named l.xtop.ltp#branch and not
+i(xtop.ltp). The extractor then failed on the first settling window, where
+the balanced mixer is still off and the IF is exactly zero. The IF level of
+such a window is now minus infinity, and a test covers it.
+
+6.4 RF at the antenna moved the search
+--------------------------------------
+
+A received signal 5 MHz from the tone beats with it through the squaring
+detector. At -40 dBm it reaches the tank at about half the tone's amplitude,
+so the detector reading swings by up to 9.5 dB along the search. A wake run
+at tt with the signal starting 270 degrees from the tone kept code 4 against
+a best code of 7, 2.81 dB down (schematic, wake bench, before the mute). The
+LNA now shorts its pads with a 120 um sg13_lv switch whenever busy or force
+is high. The lna bench gives 25.0 to 28.8 dB less signal at the tank and
+7.8 to 9.2 dB less tone over the four corners, and the bench's synthesizer
+level was raised by 8.6 dB to keep about 0.12 V at the tank. The switch's
+off capacitance costs 0.3 to 0.5 dB of noise figure and about 2 dB of S11.

@@ -2,7 +2,7 @@
 * lna.spice  Differential cascode LNA with emitter degeneration
 * ==============================================================================
 
-.subckt lna inp inn degp degn outp outn calp caln vbl vcas vcc gnd
+.subckt lna inp inn degp degn outp outn calp caln mute vbl vcas vcc gnd
 
 * ---- input pair and cascode --------------------------------------------------
 Xq1p   cp    bp    degp  gnd  npn13G2 Nx=4   $ 2.5 mA, 0.6 mA a unit near peak fT
@@ -29,6 +29,14 @@ Xrbn   vbl   bn    gnd  rppd  w=1u  l=5.6u
 * 18 fF, so 0.18 V from 50 ohm a side gives about 0.125 V at the tank
 Xcalp  bp    calp  cap_cmim  w=3.4u  l=3.4u
 Xcaln  bn    caln  cap_cmim  w=3.4u  l=3.4u
+
+* ---- antenna mute ------------------------------------------------------------
+* Shorts the pads while the tone is injected, so a received signal that beats
+* with the tone cannot move the search. 6 ohm across the port takes the signal
+* at the tank down by 27 dB and the tone by 9 dB. The gate is fed through
+* 5 kohm, so its edge kicks the pads over about 1 ns instead of 0.1 ns.
+Xmute  inp   mgate inn   gnd  sg13_lv_nmos  w=120u  l=0.13u  ng=24  as=25.8p  ad=22.8p  ps=30u  pd=9.12u
+Xrmg   mute  mgate gnd   rppd  w=0.5u  l=9.6u
 
 * ---- cascode base bypass -----------------------------------------------------
 * 1.5 pF, 20 ohm at 5.2 GHz for the common mode

@@ -24,7 +24,7 @@ Lbn   rfn     lb_n    {l_bond}
 Rbn   lb_n    inn     {6.2832 * f_rf * l_bond / q_coil}
 
 * ---- LNA and its degeneration --------------------------------------------------
-Xlna  inp inn degp degn tankp tankn calp caln vbl vcas vcc gnd  lna
+Xlna  inp inn degp degn tankp tankn calp caln mute vbl vcas vcc gnd  lna
 Lep   degp    le_p    {l_emitter}
 Rep   le_p    gnd     {6.2832 * f_rf * l_emitter / q_coil}
 Len   degn    le_n    {l_emitter}
@@ -66,5 +66,10 @@ Xbuf_sel  sel     l_sel     vddl gnd  sg13g2_buf_2
 Xbuf_trk  trk     l_trk     vddl gnd  sg13g2_buf_2
 Xbuf_det  det_en  l_det_en  vddl gnd  sg13g2_buf_2
 Xbuf_busy busy    l_busy    vddl gnd  sg13g2_buf_2
+
+* ---- antenna mute ------------------------------------------------------------------
+* The pads are shorted whenever the tone is injected: during the search and the
+* forced-code sweep.
+Xmute_or  mute    busy      force     vddl gnd  sg13g2_or2_2
 
 .ends tanrx5

@@ -142,8 +142,8 @@ def measure(time, wave, report=print, detail=False):
 
 
 def cpu_seconds(log):
-    # ngspice's "rusage time" gives the CPU seconds spent in the analyses.
-    found = re.findall(r"(?i)total analysis time[^=]*=\s*([0-9.eE+-]+)", log.read_text(errors="replace")) if log.is_file() else []
+    # The bench's last line reads the run's user and system time from /proc.
+    found = re.findall(r"ngspice cpu seconds:\s*([0-9.eE+-]+)", log.read_text(errors="replace")) if log.is_file() else []
     if not found:
         raise waves.WaveError(f"{log}: no CPU time")
     return float(found[-1])

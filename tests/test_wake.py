@@ -93,7 +93,7 @@ def test_short_sweep_fails():
 def test_main_reads_the_run_folder(tmp_path, capsys):
     time, wave = synthetic.make(chosen=9)
     synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    (tmp_path / "run.log").write_text("ngspice cpu seconds: 12.5\n")
     assert wake.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "code = 9" in printed
