@@ -31,9 +31,10 @@ tanrx5 wake-up, calibration and conversion gain
 .param t_drop    = 't_en + 200n'
 .param t_last_en = 't_en + en_drop * 230n'
 .param t_sweep   = 't_last_en + 415n'
-* The run ends just after code 15, clear of any clock or code edge. An end
-* time on an edge can leave a last step of zero length.
-.param t_stop    = 't_sweep + 16 * t_code - 0.1n'
+* The run ends 0.6 ns after the bench's code sources roll over, which is ahead
+* of the roll-over reaching the bank through the logic and clear of any clock
+* edge. An end time on an edge can leave a last step of zero length.
+.param t_stop    = 't_sweep + 16 * t_code + 0.6n'
 .csparam t_last_en = 't_last_en'
 
 * ---- supplies --------------------------------------------------------------------

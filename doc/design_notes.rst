@@ -218,3 +218,15 @@ is high. The lna bench gives 25.0 to 28.8 dB less signal at the tank and
 7.8 to 9.2 dB less tone over the four corners, and the bench's synthesizer
 level was raised by 8.6 dB to keep about 0.12 V at the tank. The switch's
 off capacitance costs 0.3 to 0.5 dB of noise figure and about 2 dB of S11.
+
+6.5 Last step of zero length
+----------------------------
+
+With minbreak set, several wake runs wrote all their data and then stopped
+with "timestep too small" and a step of zero at 520.1 ns. The end time of
+520 ns fell on a rising clock edge, whose breakpoints at 520.0 and 520.1 ns
+left the last step with no length. The run now ends at 516.6 ns at tt, clear
+of every clock edge and 0.6 ns after the bench's code sources roll over from
+code 15 to code 0, which is ahead of the roll-over reaching the bank through
+the logic. The roll-over had rung the IF common mode and taken the quad's VCE
+to 1.65 V for about 1 ns.
