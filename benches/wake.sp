@@ -21,7 +21,9 @@ tanrx5 wake-up, calibration and conversion gain
 * The tone reaches the tank 8.6 dB down while the mute shorts the port, and is
 * set for about 0.12 V at the tank at the best code at tt.
 .param tone_emf  = 0.97
-.param t_en      = 5n
+* en and the forced codes change 2.5 ns from every clock edge. Bench edges that
+* coincide with clock edges can lose an event in the logic's bridges.
+.param t_en      = 2.5n
 .param t_code    = 6n
 * en_drop = 1 drops en for 30 ns at code 7 of the first search. rf_beat = 1
 * moves the RF 5 MHz above the tone and starts it rf_phase degrees from it.

@@ -32,9 +32,10 @@ Xcaln  bn    caln  cap_cmim  w=3.4u  l=3.4u
 
 * ---- antenna mute ------------------------------------------------------------
 * Shorts the pads while the tone is injected, so a received signal that beats
-* with the tone cannot move the search. 6 ohm across the port takes the signal
-* at the tank down by 27 dB and the tone by 9 dB. The gate is fed through
-* 5 kohm, so its edge kicks the pads over about 1 ns instead of 0.1 ns.
+* with the tone cannot move the search. About 6 ohm across the port takes the
+* signal at the tank down by 25 to 29 dB and the tone by 8 to 9 dB over the
+* corners. The gate is fed through 5 kohm, so its edge kicks the pads over
+* about 1 ns instead of 0.1 ns.
 Xmute  inp   mgate inn   gnd  sg13_lv_nmos  w=120u  l=0.13u  ng=24  as=25.8p  ad=22.8p  ps=30u  pd=9.12u
 Xrmg   mute  mgate gnd   rppd  w=0.5u  l=9.6u
 
