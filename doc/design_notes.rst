@@ -190,11 +190,15 @@ the event, and the runs go to the end.
 -----------------
 
 A wake run took about 9.5 CPU-minutes at reltol 1e-4 with a 5 ps step. At
-reltol 1e-3 the time points fall by half, and a run takes 6.2 to 6.7
-CPU-minutes at the four corners (cpu_s of the wake bench). That is still
-above the goal of 5 CPU-minutes. A 10 ps step saves little, because the
+reltol 1e-3 the time points fall by half. In the CI run the wake bench took
+337 CPU-s at tt and 325 to 426 CPU-s over its 520 ns runs at all corners,
+shifts and samples, and 504 CPU-s for the 750 ns run with en dropped (cpu_s,
+read by the bench from /proc, schematic). That is still above the goal of
+300 CPU-s, and the wake_cpu row stays open. A 10 ps step saves little, because the
 step-size control then rejects a fifth of the points. The device
-evaluations take about 90 % of the time.
+evaluations take about 90 % of the time. ngspice's own "rusage" gives
+elapsed time in this build, which read 998 s for a run that shared its core,
+so the bench reads its CPU time from /proc instead.
 
 6.3 Inductor currents and a silent IF
 -------------------------------------
@@ -230,3 +234,51 @@ of every clock edge and 0.6 ns after the bench's code sources roll over from
 code 15 to code 0, which is ahead of the roll-over reaching the bank through
 the logic. The roll-over had rung the IF common mode and taken the quad's VCE
 to 1.65 V for about 1 ns.
+
+6.6 A forced code lost at ff_cold
+---------------------------------
+
+At ff_cold the forced sweep skipped codes 10 and 11. The bench's code sources
+changed at 480 ns, on a rising clock edge, and the logic never saw fcode1
+rise there. Every bench edge (en and the forced codes) now falls 2.5 ns from
+the clock grid, and the sweep reads all 16 codes at tt and ff_cold.
+
+6.7 Quad VCE rings at code changes
+----------------------------------
+
+The quad's VCE leaves the range of 0.6 to 1.6 V for about 1 ns when the bank
+code changes and when the mute turns on: 1.71 V and 0.54 V at ff_cold and
+1.76 V at ff, 85 C (wake bench, schematic). The V-I pair has no tail, so a
+common-mode kick on the tank reaches the IF nodes, whose common mode only
+the 71 nH coils and small capacitances hold. A 5 kohm gate resistor on each
+bank switch slowed the kick but moved the bank's recovery from 9.1 to
+15.1 ns at ss_hot, past the 10 ns of the bank_recovery row, and was taken
+out. The rows stay open until the IF common mode is damped.
+
+6.8 Collector currents spread with mismatch
+-------------------------------------------
+
+The cal_loss runs carry mismatch, and their LNA collector current at tt moved
+from 2.02 to 3.98 mA over the three samples, with the mixer from 2.20 to
+3.50 mA (wake bench, schematic, CI run). The gain followed, from 16.7 to
+18.5 dB at shift +10. The kit's HBT mismatch varies each instance's area, so
+the replica and its stage no longer share a current density. This is open:
+the replicas need more devices in common with their stages, or a ratio set
+by matched groups, before a mismatch row on the currents can hold.
+
+6.9 Run time of CI
+------------------
+
+A full run of .ci/run on a fresh clone took 2021 s of wall time on 8 cores,
+against the aim of 30 minutes. The 31 wake runs take about 27 minutes of it,
+since signoff runs eight at a time. Each wake run has a time-out of 20
+minutes of wall time, so runs that share cores beyond the 8 can time out, as
+they did once outside CI when 30 runs were started together.
+
+6.10 Operating point of the stability bench
+-------------------------------------------
+
+The CI run noted that the stability bench reaches its operating point only
+through ngspice's transient fallback, so the loop is linearised around a
+point that may not be settled. The phase margins of 76 to 88 degrees stand
+as open until the bench finds a true operating point.

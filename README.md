@@ -38,19 +38,15 @@ The blocks are listed in the following table.
 
 ## 2 Results
 
-The figures below come from the schematic (transistor level, no layout
-extracted) unless marked otherwise. Each names the bench and corner of the
-run that made it. The full table of every row is written by `signoff run` to
-build/signoff/tanrx5/spec/table.md.
-
-The main figures at the typical corner and at the worst of the four corners
+The full table of every row is written by `signoff run` to
+build/signoff/tanrx5/spec/table.md. The main figures at the typical corner and at the worst of the four corners
 (tt, ss_hot, ss_cold, ff_cold) are listed in the following table.
 
 | Row | Limit | tt | Worst corner | Run |
 |-----|-------|----|--------------|-----|
 | Conversion gain after calibration | at least 16 dB | 18.96 dB | 16.62 dB (ss_hot) | wake, schematic |
-| Chosen code against the best forced code | within 1.5 dB | 0.00 dB | 0.14 dB (ss_hot, shift -10) | wake, schematic |
-| Enable to gain within 1 dB | at most 400 ns | 387.7 ns | 387.7 ns (tt) | wake, schematic |
+| Chosen code against the best forced code | within 1.5 dB | 0.00 dB | 0.14 dB (ss_hot, shift -10, sample 3) | wake, schematic |
+| Enable to gain within 1 dB | at most 400 ns | 387.7 ns | 388.2 ns (ss_hot) | wake, schematic |
 | Supply current, both supplies | at most 18 mA | 11.94 mA | | wake, schematic |
 | LNA collector current | 2.25 to 2.75 mA | 2.53 mA | 2.70 mA (ff_cold) | wake, schematic |
 | S11 at 5.2 GHz | at most -7 dB | -11.26 dB | -9.27 dB (ss_hot) | lna, schematic |
@@ -61,14 +57,15 @@ The main figures at the typical corner and at the worst of the four corners
 | Bias loop phase margin | at least 45 deg | 83.1 deg | 76.2 deg (ff_cold) | stability, schematic |
 | Detector step at 0.10 V | at least 30 mV | 47.2 mV | 43.7 mV (ss_hot) | detector, schematic |
 | Largest VCE of a biased NPN | at most 1.6 V | 1.57 V | 1.71 V (ff_cold), open | wake, schematic |
-| CPU time of one wake run | at most 300 s | 352 s | 372 s (ff_cold), open | wake |
+| Calibration loss, signal 5 MHz off the tone | at most 1.5 dB | 0.00 dB | | wake, schematic |
+| Calibration loss, en dropped for 30 ns | at most 1.5 dB | 0.00 dB | | wake, schematic |
+| CPU time of one wake run | at most 300 s | 337 s | 426 s (ff_cold, shift -10), open | wake |
 
 Every figure above comes from the schematic, since the core is not drawn
-yet, and no figure comes from the model, which is not built yet. The tt
-column and the worst corners come from runs of `signoff sim` with the
-bench named in the last column; the gain and cal_loss figures at ss_hot and ss_cold
-come from runs before the synthesizer's turn-on ramp was added to the wake
-bench. The rows still open, with their reasons, are listed in
+yet, and none comes from the model, which is not built yet. All of them were
+read from one run of .ci/run on a fresh clone (`signoff run
+signoff/tanrx5.toml`, 2021 s on 8 cores), which ended SIGNOFF OPEN. The rows
+still open, with their reasons and best figures, are listed in
 signoff/pending.
 
 ## 3 Set-up and use
