@@ -214,7 +214,8 @@ such a window is now minus infinity, and a test covers it.
 
 A received signal 5 MHz from the tone beats with it through the squaring
 detector. At -40 dBm it reaches the tank at about half the tone's amplitude,
-so the detector reading swings by up to 9.5 dB along the search. A wake run
+so by hand calculation the detector reading can swing by up to 9.5 dB along
+the search. A wake run
 at tt with the signal starting 270 degrees from the tone kept code 4 against
 a best code of 7, 2.81 dB down (schematic, wake bench, before the mute). The
 LNA now shorts its pads with a 120 um sg13_lv switch whenever busy or force
