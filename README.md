@@ -22,13 +22,14 @@ The signal path and the calibration loop are shown below.
                                     ▲ b[3:0]    │ cmp       ▲ sel trk det_en
                                     └── kit buffers ◄── [ cal_search ] ◄── clk en force fcode[3:0]
  en ──► [ bias ] ──► vbl vcas vbm vlo idet
+ busy | force (kit OR gate) ──► lna mute: shorts rfp/rfn while the tone is on
 ```
 
 The blocks are listed in the following table.
 
 | Block      | File                  | Function |
 |------------|-----------------------|----------|
-| lna        | ip/lna.spice          | Cascode pair with coil degeneration, DC block, calibration coupling |
+| lna        | ip/lna.spice          | Cascode pair with coil degeneration, DC block, calibration coupling, antenna mute |
 | bank       | ip/bank.spice         | 4-bit binary cap_cmim bank with sg13_lv switches |
 | mixer      | ip/mixer.spice        | Coil-degenerated V-I pair and Gilbert quad, terminated LO port |
 | bias       | ip/bias.spice         | Reference, start-up, base-current replicas, cascode and quad stacks |
@@ -99,6 +100,7 @@ so far, with their causes and fixes, are in doc/design_notes.rst.
 The signal path follows "A 5-GHz Monolithic Silicon Bipolar Down-converter
 with a 3.2-dB Noise Figure" (A. Italia, E. Ragonese, G. Girlando and
 G. Palmisano): a differential cascode LNA, an inter-stage tank and a Gilbert
-mixer with a coil-degenerated V-I stage (Section II). Its Section III reports
-a 10 % shift of the tank's resonance from one layout mistake, which is the
-failure that the wake-up calibration of tanrx5 removes.
+mixer with a coil-degenerated V-I stage (Section II, "Circuit Description").
+Its section "Measurement Results" reports a 10 % shift of the operating
+frequency from one layout mistake on a capacitor of the inter-stage network,
+which is the failure that the wake-up calibration of tanrx5 removes.
