@@ -190,10 +190,11 @@ the event, and the runs go to the end.
 -----------------
 
 A wake run took about 9.5 CPU-minutes at reltol 1e-4 with a 5 ps step. At
-reltol 1e-3 the time points fall by half. In the CI run the wake bench took
-337 CPU-s at tt and 325 to 426 CPU-s over its 520 ns runs at all corners,
-shifts and samples, and 504 CPU-s for the 750 ns run with en dropped (cpu_s,
-read by the bench from /proc, schematic). That is still above the goal of
+reltol 1e-3 the time points fall by half. In the last CI run the wake bench
+took 339 CPU-s at tt and 299 to 364 CPU-s over its 520 ns runs at all
+corners, shifts and samples, and 460 CPU-s for the 750 ns run with en
+dropped (cpu_s, read by the bench from /proc, schematic). An earlier CI run
+gave 325 to 426 CPU-s, so the figure moves by about 15 % with the load. That is still above the goal of
 300 CPU-s, and the wake_cpu row stays open. A 10 ps step saves little, because the
 step-size control then rejects a fifth of the points. The device
 evaluations take about 90 % of the time. ngspice's own "rusage" gives
@@ -270,8 +271,8 @@ by matched groups, before a mismatch row on the currents can hold.
 6.9 Run time of CI
 ------------------
 
-A full run of .ci/run on a fresh clone took 2021 s of wall time on 8 cores,
-against the aim of 30 minutes. The 31 wake runs take about 27 minutes of it,
+Two full runs of .ci/run on a fresh clone took 2021 s and 1841 s of wall
+time on 8 cores, against the aim of 30 minutes. The 31 wake runs take about 27 minutes of it,
 since signoff runs eight at a time. Each wake run has a time-out of 20
 minutes of wall time, so runs that share cores beyond the 8 can time out, as
 they did once outside CI when 30 runs were started together.

@@ -60,12 +60,12 @@ build/signoff/tanrx5/spec/table.md. The main figures at the typical corner and a
 | Largest VCE of a biased NPN | at most 1.6 V | 1.57 V | 1.71 V (ff_cold), open | wake, schematic |
 | Calibration loss, signal 5 MHz off the tone | at most 1.5 dB | 0.00 dB | | wake, schematic |
 | Calibration loss, en dropped for 30 ns | at most 1.5 dB | 0.00 dB | | wake, schematic |
-| CPU time of one wake run | at most 300 s | 337 s | 426 s (ff_cold, shift -10), open | wake |
+| CPU time of one wake run | at most 300 s | 339 s | 364 s (ff_cold, shift -10), open | wake |
 
 Every figure above comes from the schematic, since the core is not drawn
 yet, and none comes from the model, which is not built yet. All of them were
 read from one run of .ci/run on a fresh clone (`signoff run
-signoff/tanrx5.toml`, 2021 s on 8 cores), which ended SIGNOFF OPEN. The rows
+signoff/tanrx5.toml`, 1841 s on 8 cores), which ended SIGNOFF OPEN. The rows
 still open, with their reasons and best figures, are listed in
 signoff/pending.
 
