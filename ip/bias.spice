@@ -12,8 +12,8 @@ xni2  enable  enb     gnd   gnd   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad
 
 * ---- core ----------------------------------------------------------------------
 * The core current is the reference device's VGS over xr1. Both rise at ss and fall
-* at ff, so the current stays within 2 % over the corners, where a VBE or delta-VBE
-* over rppd would carry the resistor's full 10 % spread into the stages.
+* at ff, so the current follows the corners far less than a VBE or delta-VBE over
+* rppd, which would carry the resistor's full 10 % spread into the stages.
 xp0   gate    gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u  $ unit of 60 uA
 xp1   sense   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u
 xp2   error   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.16p  ad=5.16p  ps=30.6u pd=30.6u
