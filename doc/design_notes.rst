@@ -220,7 +220,7 @@ the search. A wake run
 at tt with the signal starting 270 degrees from the tone kept code 4 against
 a best code of 7, 2.81 dB down (schematic, wake bench, before the mute). The
 LNA now shorts its pads with a 120 um sg13_lv switch whenever busy or force
-is high. The lna bench gives 25.0 to 28.8 dB less signal at the tank and
+is high. The lna bench (schematic) gives 25.0 to 28.8 dB less signal at the tank and
 7.8 to 9.2 dB less tone over the four corners, and the bench's synthesizer
 level was raised by 8.6 dB to keep about 0.12 V at the tank. The switch's
 off capacitance costs 0.3 to 0.5 dB of noise figure and about 2 dB of S11.
