@@ -63,7 +63,7 @@ Ccmp     cmp    0       5f                                                $ logi
 
 * ---- bias cell and detector ------------------------------------------------------
 * The bias cell's other outputs are left without their stages, which do not load idet.
-Xbias   en vbl vcas vbm vlo idet vcc vddl 0 bias
+Xbias   en vbl vcas vbm vlo idet lsen msen vcc vddl 0 bias
 Xdet    tankp tankn det_en sel trk clk cmp idet vddl_d 0 detector
 
 * ---- measures ----------------------------------------------------------------

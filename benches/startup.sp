@@ -14,8 +14,8 @@ tanrx5 bias start-up with its loads
 .param l_bond    = 1.5n
 .param l_emitter = 0.3n
 .param l_tank    = 0.8n
-.param l_vi      = 3.7n
-.param l_if      = 71n
+.param l_vi      = 3.0n
+.param l_if      = 47n
 .param q_coil    = 10
 .param t_en      = 5n
 
@@ -29,10 +29,10 @@ Xbuf_en en      en_src  vddl 0  sg13g2_buf_2
 Xbuf_de det_en  en_src  vddl 0  sg13g2_buf_2
 
 * ---- bias cell -----------------------------------------------------------------
-Xbias   en vbl vcas vbm vlo idet vcc vddl 0  bias
+Xbias   en vbl vcas vbm vlo idet lsen msen vcc vddl 0  bias
 
 * ---- LNA with its ports and coils ------------------------------------------------
-Xlna    inp inn degp degn tankp tankn calp caln 0 vbl vcas vcc 0  lna
+Xlna    inp inn degp degn tankp tankn calp caln 0 vbl vcas 0  lna
 Lbp     rfp     lb_p    {l_bond}
 Rbp     lb_p    inp     {6.2832 * f_rf * l_bond / q_coil}
 Lbn     rfn     lb_n    {l_bond}
@@ -42,9 +42,9 @@ Rsn     rfn     0       50
 Rcalp   calp    0       50
 Rcaln   caln    0       50
 Lep     degp    le_p    {l_emitter}
-Rep     le_p    0       {6.2832 * f_rf * l_emitter / q_coil}
+Rep     le_p    lsen    {6.2832 * f_rf * l_emitter / q_coil}
 Len     degn    le_n    {l_emitter}
-Ren     le_n    0       {6.2832 * f_rf * l_emitter / q_coil}
+Ren     le_n    lsen    {6.2832 * f_rf * l_emitter / q_coil}
 
 * ---- tank, centre-tapped to vcc -------------------------------------------------
 * The tank halves carry the LNA collector currents.
@@ -56,9 +56,9 @@ Rtn     lt_n    tankn   {6.2832 * f_rf * l_tank / q_coil}
 * ---- mixer with its coils and IF load ---------------------------------------------
 Xmix    tankp tankn vdegp vdegn lop lon ifp ifn vbm vlo 0  mixer
 Lmp     vdegp   lm_p    {l_vi}
-Rmp     lm_p    0       {6.2832 * f_rf * l_vi / q_coil}
+Rmp     lm_p    msen    {6.2832 * f_rf * l_vi / q_coil}
 Lmn     vdegn   lm_n    {l_vi}
-Rmn     lm_n    0       {6.2832 * f_rf * l_vi / q_coil}
+Rmn     lm_n    msen    {6.2832 * f_rf * l_vi / q_coil}
 Rlop    lop     0       50
 Rlon    lon     0       50
 Lifp    vcc     lif_p   {l_if}

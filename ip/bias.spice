@@ -2,7 +2,7 @@
 * bias.spice  Bias cell with enable, replicas and cascode stacks
 * ==============================================================================
 
-.subckt bias en vbl vcas vbm vlo idet vcc vddl gnd
+.subckt bias en vbl vcas vbm vlo idet lsen msen vcc vddl gnd
 
 * ---- enable inverters ---------------------------------------------------------
 xpi1  enb     en      vddl  vddl  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ fast edge into the clamps
@@ -39,27 +39,75 @@ xpse  error   enb     kicksrc vddl sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p  a
 xpsu  kicksrc running vddl  vddl  sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ 3 pF to 0.5 V in about 2 ns
 xpst  start   running vddl  vddl  sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 xnst  start   running gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-xnsr  rgate   start   rpull gnd   sg13_lv_nmos w=1u   l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ no deeper than the operating gate
+xnsl  rgl     start   rpull gnd   sg13_lv_nmos w=0.5u l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ no deeper than the operating gate
+xnsm  rgm     start   rpull gnd   sg13_lv_nmos w=0.5u l=0.5u  ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ no deeper than the operating gate
 xnse  rpull   enable  gnd   gnd   sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 
-* ---- replica mirror ------------------------------------------------------------
-xqgr  rgate   mirror  gnd   gnd   npn13G2 Nx=12                                                           $ four times the core current
-xpgr  rgate   rgate   vddl  vddl  sg13_lv_pmos w=120u l=0.6u  ng=24 as=24.2p  ad=24.2p  ps=140u  pd=140u
-xprl  vbl     rgate   vddl  vddl  sg13_lv_pmos w=320u l=0.6u  ng=64 as=61.6p  ad=61.6p  ps=350u  pd=350u   $ saturated at 0.24 V, ss_cold
-xprm  vbm     rgate   vddl  vddl  sg13_lv_pmos w=320u l=0.6u  ng=64 as=61.6p  ad=61.6p  ps=350u  pd=350u   $ saturated at 0.24 V, ss_cold
+* ---- servo release -------------------------------------------------------------
+* hold keeps both servo integrators on their presets until about 9 ns after en,
+* when the core and the feed mirrors have settled. xndr empties the delay at once
+* when en falls, so a short drop of en presets the servos again.
+xrdl  en      dly     gnd   rppd  w=0.5u l=25u                                                          $ 13 kohm
+xcdl  dly     gnd     cap_cmim w=26u l=26u                                                               $ 1 pF, 13 ns
+xndr  dly     enb     gnd   gnd   sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xphd  hold    dly     vddl  vddl  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xnhd  hold    dly     gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+xphb  holdb   hold    vddl  vddl  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
+xnhb  holdb   hold    gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* ---- feed mirrors ----------------------------------------------------------------
+* Each feed mirror's diode carries a fixed copy of the core current, and its gate
+* is the preset of the servo that drives the replica source. vbl and vbm are
+* steered separately.
+xqgl  rgl     mirror  gnd   gnd   npn13G2 Nx=6                                                            $ twice the core current
+xpgl  rgl     rgl     vddl  vddl  sg13_lv_pmos w=30u  l=0.3u  ng=6  as=5.95p  ad=5.95p  ps=37.4u pd=37.4u
+xprl  vbl     intl    vddl  vddl  sg13_lv_pmos w=160u l=0.3u  ng=32 as=28.1p  ad=28.1p  ps=176u  pd=176u   $ 0.64 mA, short for a light servo load
+xqgm  rgm     mirror  gnd   gnd   npn13G2 Nx=6                                                            $ twice the core current
+xpgm  rgm     rgm     vddl  vddl  sg13_lv_pmos w=30u  l=0.3u  ng=6  as=5.95p  ad=5.95p  ps=37.4u pd=37.4u
+xprm  vbm     intm    vddl  vddl  sg13_lv_pmos w=160u l=0.3u  ng=32 as=28.1p  ad=28.1p  ps=176u  pd=176u   $ 0.64 mA
+
+* ---- servos ----------------------------------------------------------------------
+xsvl  lsen    intl    rgl   hold  holdb enb   gate  nbias ncas  vddl  gnd  bias_servo
+xsvm  msen    intm    rgm   hold  holdb enb   gate  nbias ncas  vddl  gnd  bias_servo
+xpbn  nbias   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.44p  ad=5.44p  ps=34.7u pd=34.7u  $ 60 uA, charges the fold gates within the hold
+xnbn  nbias   nbias   gnd   gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u  $ a fold sink's size
+xpbc  ncas    gate    vddl  vddl  sg13_lv_pmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ 10 uA
+xnbc  ncas    ncas    gnd   gnd   sg13_lv_nmos w=1u   l=6u    ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ about 0.65 V
+
+* ---- stage current sense ------------------------------------------------------
+* The two emitter coils of each pair meet at lsen or msen, which the differential
+* signal does not see. Eight units in parallel, so each servo holds its pair at
+* 80 times the reference current of ten units in series.
+xsl0  lsen    gnd     gnd   rppd  w=4u   l=1u                                                           $ 82 ohm unit, 10.3 ohm in all
+xsl1  lsen    gnd     gnd   rppd  w=4u   l=1u
+xsl2  lsen    gnd     gnd   rppd  w=4u   l=1u
+xsl3  lsen    gnd     gnd   rppd  w=4u   l=1u
+xsl4  lsen    gnd     gnd   rppd  w=4u   l=1u
+xsl5  lsen    gnd     gnd   rppd  w=4u   l=1u
+xsl6  lsen    gnd     gnd   rppd  w=4u   l=1u
+xsl7  lsen    gnd     gnd   rppd  w=4u   l=1u
+xsm0  msen    gnd     gnd   rppd  w=4u   l=1u                                                           $ 82 ohm unit, 10.3 ohm in all
+xsm1  msen    gnd     gnd   rppd  w=4u   l=1u
+xsm2  msen    gnd     gnd   rppd  w=4u   l=1u
+xsm3  msen    gnd     gnd   rppd  w=4u   l=1u
+xsm4  msen    gnd     gnd   rppd  w=4u   l=1u
+xsm5  msen    gnd     gnd   rppd  w=4u   l=1u
+xsm6  msen    gnd     gnd   rppd  w=4u   l=1u
+xsm7  msen    gnd     gnd   rppd  w=4u   l=1u
 
 * ---- replicas ------------------------------------------------------------------
-* Each replica's collector is its base feed node, so it runs at VCE = vbl (0.85 to
-* 0.91 V) and cooler than its stage. The emitter resistors are four times the DC
-* resistance of the stage's emitter coil (0.98 and 12.1 ohm at a Q of 10).
+* Each replica sets its stage's base voltage at a quarter of the stage's current
+* density, so vbl and vbm start close to their final values while the servos are
+* held. Its collector is its base feed node, so it runs at VCE = vbl. The emitter
+* resistors copy four times the stage's emitter drop, sense included.
 xql   vbl     basel   reml  gnd   npn13G2 Nx=1
-xrel  reml    gnd     gnd   rppd  w=44u l=0.4u                                                          $ 3.9 ohm
+xrel  reml    gnd     gnd   rppd  w=4u  l=1u                                                            $ 82 ohm, 54 mV at 0.64 mA
 xrl1  vbl     rl1     gnd   rppd  w=1u l=5.6u                                                           $ four times the LNA base feed
 xrl2  rl1     rl2     gnd   rppd  w=1u l=5.6u
 xrl3  rl2     rl3     gnd   rppd  w=1u l=5.6u
 xrl4  rl3     basel   gnd   rppd  w=1u l=5.6u
 xqv   vbm     basem   remm  gnd   npn13G2 Nx=1
-xrev  remm    gnd     gnd   rppd  w=4u  l=0.48u                                                         $ 48.6 ohm
+xrev  remm    gnd     gnd   rppd  w=4u  l=1.56u                                                         $ 119 ohm, 76 mV at 0.64 mA
 xrm1  vbm     rm1     gnd   rppd  w=1u l=7.5u                                                           $ four times the V-I base feed
 xrm2  rm1     rm2     gnd   rppd  w=1u l=7.5u
 xrm3  rm2     rm3     gnd   rppd  w=1u l=7.5u
@@ -91,7 +139,8 @@ xcbo  vlo     gnd     cap_cmim w=26u l=26u                                      
 
 * ---- power-down clamps ---------------------------------------------------------
 xpcg  gate    en      vddl  vddl  sg13_lv_pmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
-xpcr  rgate   en      vddl  vddl  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xpcl  rgl     en      vddl  vddl  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
+xpcm  rgm     en      vddl  vddl  sg13_lv_pmos w=2u   l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u pd=4.68u
 xnce  error   enb     gnd   gnd   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 xncs  running enb     gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 xncm  mirror  enb     gnd   gnd   sg13_lv_nmos w=1u   l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
@@ -103,6 +152,55 @@ cwvbl vbl     gnd     10f                                                       
 cwvbm vbm     gnd     10f                                                                                 $ wire estimate
 cwcas vcas    gnd     10f                                                                                 $ wire estimate
 cwlo  vlo     gnd     10f                                                                                 $ wire estimate
-cwgt  rgate   gnd     10f                                                                                 $ wire estimate
+cwgl  rgl     gnd     10f                                                                                 $ wire estimate
+cwgm  rgm     gnd     10f                                                                                 $ wire estimate
+cwsl  lsen    gnd     10f                                                                                 $ wire estimate
+cwsm  msen    gnd     10f                                                                                 $ wire estimate
 
 .ends bias
+
+* ==============================================================================
+* Stage current servo
+* ==============================================================================
+
+* The sense node of a pair is held to a copy of the core current in ten rppd
+* units in series. A folded cascode takes the PMOS pair's inputs near 50 mV and
+* gives an output near the replica source's gate, whose own capacitance is the
+* integrator. A low stage current pulls drive down, which raises the replica
+* current and the base voltage. While hold is high the pair's gates are tied
+* together and drive sits on its feed mirror's diode (the preset), and in
+* power-down on vddl.
+.subckt bias_servo sense drive preset hold holdb enb gate nbias ncas vddl gnd
+
+* ---- reference ------------------------------------------------------------------
+xpr   ref     gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.44p  ad=5.44p  ps=34.7u pd=34.7u  $ the core unit, 2.5 mA a side
+xr0   ref     r1      gnd   rppd  w=4u   l=1u
+xr1   r1      r2      gnd   rppd  w=4u   l=1u
+xr2   r2      r3      gnd   rppd  w=4u   l=1u
+xr3   r3      r4      gnd   rppd  w=4u   l=1u
+xr4   r4      r5      gnd   rppd  w=4u   l=1u
+xr5   r5      r6      gnd   rppd  w=4u   l=1u
+xr6   r6      r7      gnd   rppd  w=4u   l=1u
+xr7   r7      r8      gnd   rppd  w=4u   l=1u
+xr8   r8      r9      gnd   rppd  w=4u   l=1u
+xr9   r9      gnd     gnd   rppd  w=4u   l=1u
+
+* ---- input pair and fold ------------------------------------------------------
+xpt   tail    gate    vddl  vddl  sg13_lv_pmos w=16u  l=0.5u  ng=4  as=4.08p  ad=4.08p  ps=26u   pd=26u    $ 40 uA
+xpa   folda   in      tail  vddl  sg13_lv_pmos w=40u  l=1u    ng=8  as=8.5p   ad=8.5p   ps=53.4u pd=53.4u  $ weak inversion, 40 um2 for a 0.5 mV offset
+xpb   foldb   ref     tail  vddl  sg13_lv_pmos w=40u  l=1u    ng=8  as=8.5p   ad=8.5p   ps=53.4u pd=53.4u
+xnfa  folda   nbias   gnd   gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u  $ 60 uA, above the tail so the mirror never starves
+xnfb  foldb   nbias   gnd   gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u
+xnca  diode   ncas    folda gnd   sg13_lv_nmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+xncb  drive   ncas    foldb gnd   sg13_lv_nmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+xcfa  folda   enb     gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ fold nodes defined in power-down
+xcfb  foldb   enb     gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+
+* ---- mirror load and preset -------------------------------------------------
+xpma  diode   diode   vddl  vddl  sg13_lv_pmos w=20u  l=1u    ng=4  as=5.1p   ad=5.1p   ps=32u   pd=32u     $ VSG near the replica source's
+xpmb  drive   diode   vddl  vddl  sg13_lv_pmos w=20u  l=1u    ng=4  as=5.1p   ad=5.1p   ps=32u   pd=32u
+xsw   drive   holdb   preset vddl sg13_lv_pmos w=24u  l=0.13u ng=4  as=6.12p  ad=6.12p  ps=39.4u pd=39.4u
+xrk   sense   in      gnd   rppd  w=1u   l=3u                                                           $ 0.8 kohm link, the loop's break point
+xsi   in      hold    ref   gnd   sg13_lv_nmos w=10u  l=0.13u ng=2  as=3.4p   ad=3.4p   ps=21.4u pd=21.4u  $ balances the pair while held
+
+.ends bias_servo
