@@ -44,12 +44,16 @@ XQsw4  col_n  lob_p  quad_n  gnd  npn13G2  Nx=2
 XRcp   ifp   col_p  gnd  rppd  w=6u  l=0.89u    $ 50 ohm, 2.5 mA
 XRcn   ifn   col_n  gnd  rppd  w=6u  l=0.89u    $ 50 ohm, 2.5 mA
 
+* ---- IF common-mode damper ----------------------------------------------------
+* The quad's collectors see the tank's common-mode kicks at every code change and
+* at the mute edge, and the IF coils ring with them at about 2 GHz. Each IF node
+* meets the other through two equal capacitors, whose midpoint goes to ground
+* through rppd. The differential IF sees only 75 fF, which the coils are tuned
+* with, and the common mode sees 400 ohm.
+XCdp   ifp   ifcm   cap_cmim  w=10u  l=10u     $ 0.15 pF
+XCdn   ifn   ifcm   cap_cmim  w=10u  l=10u     $ 0.15 pF
+XRd    ifcm  gnd    gnd  rppd  w=2u  l=2.8u    $ 400 ohm, near the ringing's characteristic impedance
+
 * ---- wire estimates ------------------------------------------------------------
-Cw_quadp  quad_p  gnd  5f    $ wire estimate
-Cw_quadn  quad_n  gnd  5f    $ wire estimate
-Cw_ifp    ifp     gnd  10f   $ wire estimate
-Cw_ifn    ifn     gnd  10f   $ wire estimate
-Cw_vibp   vib_p   gnd  3f    $ wire estimate
-Cw_vibn   vib_n   gnd  3f    $ wire estimate
 
 .ends mixer
