@@ -13,10 +13,23 @@ PORTS   := clk=clk en=en cmp=cmp force=force_code fcode0=fcode[0] fcode1=fcode[1
            fcode2=fcode[2] fcode3=fcode[3] b0=b[0] b1=b[1] b2=b[2] b3=b[3] sel=sel \
            trk=trk det_en=det_en busy=busy vddl gnd
 WAKE_RUN = build/signoff/tanrx5.sim.wake/spec/wake
+CORE    := lna bank mixer
+PYTHON_KIT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all typ cal test pytest logic-test signoff clean
+.PHONY: all typ cal core crossings test pytest logic-test signoff clean
 
-all: build/cosim/cal_search_cosim.so build/logic/cal_logic_gates.spice
+all: build/cosim/cal_search_cosim.so build/logic/cal_logic_gates.spice $(CORE:%=build/layout/%.gds)
+
+# ---- drawn core ----------------------------------------------------------------------
+build/layout/%.gds: layout/core.py layout/%.py
+	$(PYTHON_KIT) layout/core.py $*
+	test -s $@
+
+# Draws the core, runs DRC, LVS and extraction of each cell with its own row,
+# then runs the LNA bench on the extracted core at tt.
+core: all
+	for cell in $(CORE); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff sim $(CONFIG) lna --corner $(CORNER) --out build/signoff/tanrx5.sim.lna
 
 # ---- logic ---------------------------------------------------------------------
 # vlnggen builds in the current folder, so it runs inside build/cosim.
@@ -37,12 +50,27 @@ build/logic/cal_logic_gates.spice: build/logic/cal_search.json flow/spice_netlis
 # signoff sim exits non-zero while any row of the run is missed. The figures
 # are read from the run folder, and the extractor fails on a missing run.
 typ: all
-	signoff sim $(CONFIG) wake --corner tt --samples 0 --out build/signoff/tanrx5.sim.wake || true
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --at shift=0 --out build/signoff/tanrx5.sim.wake || true
 	@set -o pipefail; $(PYTHON) -m tanrx5.wake $(WAKE_RUN)/tt | grep -E '^(code|if_dbm|gain_db) =|^Error'
 
 cal: all
 	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 --at shift=$(SHIFT) --out build/signoff/tanrx5.sim.wake || true
 	@$(PYTHON) -m tanrx5.wake $$(ls -d $(WAKE_RUN)/$(CORNER)_shift_$(SHIFT)* | head -n 1) --detail
+
+# ---- crossings ------------------------------------------------------------------------
+# Each block's bench at the crossings of the specified ranges, outside CI. A bench
+# that misses a limit there is recorded, so this target does not stop on it.
+CROSS_CONFIG  := crossings/crossings.toml
+CROSS_BENCHES := bank mixer lna startup stability detector
+CROSS_CORNERS := ss_cold_high ff_hot_low ss_passives_fast ff_passives_slow
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+		signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+			> build/crossings/$$bench.$$corner.log 2>&1; \
+		head -n 1 build/crossings/$$bench.$$corner.log; \
+	done; done | tee build/crossings/summary.txt
 
 # ---- tests -------------------------------------------------------------------------
 pytest:

@@ -13,8 +13,8 @@ tanrx5 LNA and tank into the loaded mixer input
 .param l_bond = 1.5n
 .param l_emit = 0.3n
 .param l_tank = 0.8n
-.param l_vi   = 3.7n
-.param l_if   = 71n
+.param l_vi   = 3.0n
+.param l_if   = 47n
 .param q_coil = 10
 .param k0 = 0  k1 = 0  k2 = 0  k3 = 0
 
@@ -38,9 +38,13 @@ Rbp    lb_p   inp    {6.2832 * f_rf * l_bond / q_coil}
 Lbn    rfn    lb_n   {l_bond}
 Rbn    lb_n   inn    {6.2832 * f_rf * l_bond / q_coil}
 Lep    degp   le_p   {l_emit}
-Rep    le_p   0      {6.2832 * f_rf * l_emit / q_coil}
+Rep    le_p   lsen  {6.2832 * f_rf * l_emit / q_coil}
 Len    degn   le_n   {l_emit}
-Ren    le_n   0      {6.2832 * f_rf * l_emit / q_coil}
+Ren    le_n   lsen  {6.2832 * f_rf * l_emit / q_coil}
+
+* ---- pad capacitance, as in the top level -----------------------------------
+Cpadp  inp    0      40f
+Cpadn  inn    0      40f
 
 * ---- calibration port idle ---------------------------------------------------
 Vcp    cal_p  0  dc 0 ac 0
@@ -49,7 +53,7 @@ Rcalp  calp   cal_p  50
 Rcaln  caln   cal_n  50
 
 * ---- LNA, tank and bank ------------------------------------------------------
-Xlna   inp inn degp degn tankp tankn calp caln mute vbl vcas vcc 0  lna
+Xlna   inp inn degp degn tankp tankn calp caln mute vbl vcas 0  lna
 Vmute  mute   0  dc 0
 Ltp    vcc    lt_p   {l_tank}
 Rtp    lt_p   tankp  {6.2832 * f_rf * l_tank / q_coil}
@@ -64,9 +68,9 @@ Vb3    b3  0  {vddl * k3}
 * ---- mixer, LO idle, IF coil and load ----------------------------------------
 Xmix   tankp tankn vdegp vdegn lop lon ifp ifn vbm vlo 0  mixer
 Lmp    vdegp  lm_p   {l_vi}
-Rmp    lm_p   0      {6.2832 * f_rf * l_vi / q_coil}
+Rmp    lm_p   msen  {6.2832 * f_rf * l_vi / q_coil}
 Lmn    vdegn  lm_n   {l_vi}
-Rmn    lm_n   0      {6.2832 * f_rf * l_vi / q_coil}
+Rmn    lm_n   msen  {6.2832 * f_rf * l_vi / q_coil}
 Rlop   lop    0  50
 Rlon   lon    0  50
 Lifp   vcc    lif_p  {l_if}
@@ -79,7 +83,7 @@ Cload  ifp    ifn    0.2p
 * ---- bias cell, enabled ------------------------------------------------------
 * A resistor to vddl stands for the detector's mirror on the idet sink.
 Ven    en     0  {vddl}
-Xbias  en vbl vcas vbm vlo idet vcc vddl 0  bias
+Xbias  en vbl vcas vbm vlo idet lsen msen vcc vddl 0  bias
 Ridet  vddl   idet  6k
 
 .control

@@ -12,8 +12,8 @@ tanrx5 mixer IF resonance, conversion gain and headroom
 .param f_lo      = 4.25e9
 .param f_if      = 0.95e9
 .param l_tank    = 0.8n
-.param l_vi      = 3.7n
-.param l_if      = 71n
+.param l_vi      = 3.0n
+.param l_if      = 47n
 .param q_coil    = 10
 .param lo_dbm    = -3
 .param tank_emf  = 0.352
@@ -41,7 +41,7 @@ Xdb3    b3       vddl_drv  vddl_drv 0  sg13g2_buf_2
 
 * ---- bias cell -------------------------------------------------------------------
 * A resistor to vddl stands for the detector's mirror on the idet sink.
-Xbias   en vbl vcas vbm vlo idet vcc vddl 0  bias
+Xbias   en vbl vcas vbm vlo idet lsen msen vcc vddl 0  bias
 Ridet   vddl     idet  6k
 
 * ---- tank at a middle code, driven like the LNA --------------------------------
@@ -69,9 +69,9 @@ Rlon    lo_srcn  lon     50
 * ---- mixer and its coils ----------------------------------------------------------
 Xmix    tankp tankn vdegp vdegn lop lon ifp ifn vbm vlo 0  mixer
 Lmp     vdegp    lm_p    {l_vi}
-Rmp     lm_p     0       {6.2832 * f_rf * l_vi / q_coil}
+Rmp     lm_p     msen   {6.2832 * f_rf * l_vi / q_coil}
 Lmn     vdegn    lm_n    {l_vi}
-Rmn     lm_n     0       {6.2832 * f_rf * l_vi / q_coil}
+Rmn     lm_n     msen   {6.2832 * f_rf * l_vi / q_coil}
 Lifp    vcc      lif_p   {l_if}
 Rifp    lif_p    ifp     {6.2832 * f_if * l_if / q_coil}
 Lifn    vcc      lif_n   {l_if}

@@ -22,8 +22,11 @@ tanrx5 wake-up, calibration and conversion gain
 * set for about 0.12 V at the tank at the best code at tt.
 .param tone_emf  = 0.97
 * en and the forced codes change 2.5 ns from every clock edge. Bench edges that
-* coincide with clock edges can lose an event in the logic's bridges.
-.param t_en      = 2.5n
+* coincide with clock edges can lose an event in the logic's bridges. en_late = 1
+* moves en to 0.1 ns after the clock edge at 10 ns, the latest start that the
+* synchronizer allows.
+.param en_late   = 0
+.param t_en      = {2.5n+en_late*7.6n}
 .param t_code    = 6n
 * en_drop = 1 drops en for 30 ns at code 7 of the first search. rf_beat = 1
 * moves the RF 5 MHz above the tone and starts it rf_phase degrees from it.
@@ -42,9 +45,6 @@ tanrx5 wake-up, calibration and conversion gain
 * ---- supplies --------------------------------------------------------------------
 Vvcc   vcc   0  {vdd}
 Vvddl  vddl  0  {vddl}
-* The bench's drivers have a supply of their own, left out of the front end's
-* current.
-Vdrv   vddl_drv  0  {vddl}
 
 * ---- RF and LO from 100 ohm differential ----------------------------------------
 * The EMF of a source that delivers P into its matched load is sqrt(8 P R).
@@ -71,7 +71,8 @@ Etone  tone_n  0  tone_p 0 -1
 Rcalp  tone_p  calp  50
 Rcaln  tone_n  caln  50
 
-* ---- enable, clock and code override through kit buffers ---------------------
+* ---- enable, clock and code override ---------------------------------------------
+* Each bench driver is a 100 ps edge behind 200 ohm, about a kit buffer's drive.
 Ven    en_src    0  pwl(0 0 {t_en} 0 {t_en + 100p} {vddl} {t_drop} {vddl} {t_drop + 100p} {vddl * (1 - en_drop)}
 +                       {t_drop + 30n} {vddl * (1 - en_drop)} {t_drop + 30.1n} {vddl})
 Vclk   clk_src   0  pulse(0 {vddl} 0 100p 100p 4.9n 10n)
@@ -80,13 +81,13 @@ Vf0    f0_src    0  pulse(0 {vddl} {t_sweep + 1 * t_code} 100p 100p {1 * t_code 
 Vf1    f1_src    0  pulse(0 {vddl} {t_sweep + 2 * t_code} 100p 100p {2 * t_code - 100p} {4 * t_code})
 Vf2    f2_src    0  pulse(0 {vddl} {t_sweep + 4 * t_code} 100p 100p {4 * t_code - 100p} {8 * t_code})
 Vf3    f3_src    0  pulse(0 {vddl} {t_sweep + 8 * t_code} 100p 100p {8 * t_code - 100p} {16 * t_code})
-Xden   en      en_src    vddl_drv 0  sg13g2_buf_2
-Xdclk  clk     clk_src   vddl_drv 0  sg13g2_buf_2
-Xdfrc  force   force_src vddl_drv 0  sg13g2_buf_2
-Xdf0   fcode0  f0_src    vddl_drv 0  sg13g2_buf_2
-Xdf1   fcode1  f1_src    vddl_drv 0  sg13g2_buf_2
-Xdf2   fcode2  f2_src    vddl_drv 0  sg13g2_buf_2
-Xdf3   fcode3  f3_src    vddl_drv 0  sg13g2_buf_2
+Rden   en_src    en      200
+Rdclk  clk_src   clk     200
+Rdfrc  force_src force   200
+Rdf0   f0_src    fcode0  200
+Rdf1   f1_src    fcode1  200
+Rdf2   f2_src    fcode2  200
+Rdf3   f3_src    fcode3  200
 
 * ---- front end and its IF load -----------------------------------------------------
 Xtop   rfp rfn calp caln lop lon ifp ifn en clk force fcode0 fcode1 fcode2 fcode3
@@ -106,7 +107,8 @@ Cload  ifp  ifn  0.2p
 * logic event with a time point that lands within 0.1 ps of it, which
 * otherwise can stop the run with a time step too small.
 .options reltol=1e-3 minbreak=1e-13
-.tran 2p {t_stop} 0 5p
+.param t_max = 5p
+.tran 2p {t_stop} 0 {t_max}
 .control
 run
 
@@ -134,6 +136,7 @@ meas tran vce_min_v min vce_low from=$&t_from
 wrdata wake.txt v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 + v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
 + i(vvcc) i(vvddl) l.xtop.ltp#branch l.xtop.ltn#branch l.xtop.lifp#branch l.xtop.lifn#branch
+rusage traniter tranpoints
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 

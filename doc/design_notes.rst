@@ -54,6 +54,19 @@ the MSB, and the bank bench gives 7.0 to 9.1 ns over the four corners
 (schematic, bank bench). The deliberate test bug in tests/faults restores the
 slow MSB pair and must fail the bank_recovery row.
 
+2.4 Pad capacitance cost the match
+---------------------------------
+
+The kit's bondpad model has no capacitance, so the first input network was
+matched to a bare die. With an estimate of 40 fF a pad at the die side of the
+bond wire, the extracted LNA gave S11 of -7.38 dB and a noise figure of
+4.53 dB at ss_hot (lna bench). The input-to-emitter capacitors were cut from
+15.5 to 13 um a side (0.36 to 0.26 pF), which gave -7.75 dB, 3.69 dB and
+1.0 dB more port-to-tank gain at ss_hot in a scratch run of the same deck.
+Sides of 11, 12, 12.5, 13.5 and 17 um gave S11 of -6.92, -7.45, -7.63,
+-7.79 and -6.70 dB with noise figures of 3.28, 3.46, 3.57, 3.83 and 5.20 dB,
+so 13 um keeps the most of both.
+
 3. Mixer
 ========
 
@@ -94,6 +107,45 @@ With the 1 kohm load the loaded Q is near 1, so the peak sits about 4 %
 above the LC resonance. The bench now reads the zero-phase frequency
 (if_res_ghz) and prints the peak separately.
 
+3.5 IF common mode rang at code changes
+---------------------------------------
+
+The V-I pair has no tail, so a common-mode kick on the tank at a code change
+or at the mute edge reaches the quad's collectors. The IF coils and the small
+capacitance of the IF nodes resonate near 2 GHz for the common mode with a Q
+near 25. In the mixer bench with b3 stepped, the IF common mode swung from
+2.27 to 2.56 V and the quad's VCE from 0.78 to 1.46 V. Each IF node now meets
+the other through a 0.15 pF cap_cmim, and the midpoint goes to ground through
+400 ohm of rppd, which damps the common mode and leaves the differential IF
+75 fF more. The same step then gave 2.35 to 2.44 V and 0.93 to 1.31 V. The IF
+coil was retuned from 71 to 47 nH a side, and the mixer bench gives an IF
+resonance of 0.961 GHz at tt on the schematic. The smaller coil costs about
+0.45 dB of mixer gain (6.49 to 6.04 dB at tt, mixer bench). The wake run at tt
+on the extracted core gives a largest VCE of 1.463 V and a smallest of
+0.902 V, against 1.566 and 0.608 V before the damper (schematic).
+
+3.6 Gain margin at ss_hot
+-------------------------
+
+The aim before drawing was 17.5 dB of conversion gain and at most 4.0 dB of
+noise figure at every corner on the schematic. The attempts were recorded as
+follows.
+
+1. The drawn core with the V-I coil at 3.7 nH gave 18.27 dB at tt and
+   16.12 dB at ss_hot (extracted core, scratch runs of the wake deck). The
+   extraction costs about 0.7 dB at tt.
+2. The V-I coil at 3.0 nH raises the mixer's gain at ss_hot from 5.65 to
+   7.29 dB (mixer bench) and lowers the port-to-tank gain by 0.07 dB (lna
+   bench), and the quad's VCE does not see it. The class-A limit of the V-I
+   stage falls from 0.30 to 0.25 V a side, which moves the compression point
+   about 1.5 dB lower.
+3. The smaller input-to-emitter capacitors of 2.4 add about 1 dB of
+   port-to-tank gain and take the noise figure at ss_hot from 4.53 to
+   3.69 dB, pad estimate included.
+
+The figures of every corner after these changes are those of the CI run in
+the results table of the README.
+
 4. Bias cell
 ============
 
@@ -123,6 +175,58 @@ driven by en is tied to vddl. The core settles 6 to 9 ns after en.
 The replica PMOS gate carries about 5 pF, which 120 uA charged with a time
 constant near 3.3 ns and an overshoot. The diode current of that gate was
 doubled, and the gate settles about 10 ns after en.
+
+4.4 Stage currents followed HBT area mismatch
+---------------------------------------------
+
+The kit draws each npn13G2 instance's emitter area with a 10 % sigma whatever
+its Nx, so every current copied by VBE matching scatters by about 14 % sigma
+a copy. The three mismatch samples of the cal_loss runs gave LNA currents of
+1.88 to 4.35 mA (CI run of the first build). The emitter coils of each pair
+now meet at a sense node (lsen, msen) with eight 82 ohm rppd units in
+parallel to ground, and a servo holds that drop to a copy of the core current
+in ten units in series. The replicas remain as the servos' presets.
+
+4.5 First servo had a loop gain near 2
+--------------------------------------
+
+The first servo sank current from the feed mirror's diode. The replica at the
+base feed node is a 54 ohm load, so the path from the sink's gate to the sense
+node gained only 0.15 V/V, and with a five-transistor amplifier of about
+10 V/V the currents stayed 8 % from their target. The servo output now drives
+the replica source's gate directly through a folded cascode, whose output sits
+near that gate's voltage, and the loop gain is about 30 dB at tt.
+
+4.6 Loop broken at the wrong node
+---------------------------------
+
+The stability bench first broke the servo loop at a link on the amplifier's
+output, where the injected source hid the replica source's 1 pF of gate load.
+It showed 173 MHz and a negative margin, while the transient settled with a
+time constant of about 20 ns. The link now sits ahead of the input pair's gate,
+which a 10 ohm sense node drives, and the bench gives 33 MHz with 59 deg for
+the LNA servo and 66 deg for the mixer servo at tt (stability bench,
+schematic).
+
+4.7 Wind-up at the servo's release
+----------------------------------
+
+The stage currents overshot to 4 to 6 mA after the servos were released. While
+held, the sense node was far below the reference, the output mirror's diode
+carried no current and drifted to vddl, and the fold sinks' bias was still
+charging. At release the mirror was off and the output fell for several
+nanoseconds. The fold sinks now carry 60 uA against a 40 uA tail, their bias
+is four times stronger, and the pair's gates are tied together while held.
+The startup bench gives 31.6, 31.1, 34.4 and 31.9 ns at tt, ss_hot, ss_cold
+and ff_cold (schematic bias cell).
+
+4.8 Power-down operating point of the servos
+--------------------------------------------
+
+With en low the servos' fold nodes sat between off devices, and the pdn
+bench's operating point failed at tt and 85 C. A minimum-size NMOS on each
+fold node, gated by enb, defines them. The pdn bench then gives 5.46 uA at tt
+and 7.12 uA at ff_cold, both at 85 C (schematic).
 
 5. Detector
 ===========

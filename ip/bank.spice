@@ -41,7 +41,5 @@ Xrb3  sb3  gnd  gnd  rppd  w=1u    l=6.35u        $ 1.7 kohm
 Xfix  tankp  tankn  cap_cmim  w=12.6u  l=12.6u    $ 0.24 pF puts code 0 near 0.39 pF with the neighbours
 
 * ---- wire estimates ----------------------------------------------------------
-Cwtp  tankp  gnd  5f    $ wire estimate, tank line across the bank
-Cwtn  tankn  gnd  5f    $ wire estimate, tank line across the bank
 
 .ends bank

@@ -2,7 +2,7 @@
 * lna.spice  Differential cascode LNA with emitter degeneration
 * ==============================================================================
 
-.subckt lna inp inn degp degn outp outn calp caln mute vbl vcas vcc gnd
+.subckt lna inp inn degp degn outp outn calp caln mute vbl vcas gnd
 
 * ---- input pair and cascode --------------------------------------------------
 Xq1p   cp    bp    degp  gnd  npn13G2 Nx=4   $ 2.5 mA, 0.6 mA a unit near peak fT
@@ -15,10 +15,10 @@ Xq2n   outn  vcas  cn    gnd  npn13G2 Nx=4   $ same density as the input device
 * constant of 1.9 ns or less at every corner
 Xblkp  bp    inp   cap_cmim  w=26u   l=26u
 Xblkn  bn    inn   cap_cmim  w=26u   l=26u
-* Input-to-emitter 0.36 pF sets the real part with Le and Lb. It sits ahead of
-* the DC block, so it needs no charge at enable and does not shunt rb.
-Xinep  inp   degp  cap_cmim  w=15.5u l=15.5u
-Xinen  inn   degn  cap_cmim  w=15.5u l=15.5u
+* Input-to-emitter 0.26 pF sets the real part with Le, Lb and the pad. It sits
+* ahead of the DC block, so it needs no charge at enable and does not shunt rb.
+Xinep  inp   degp  cap_cmim  w=13u   l=13u
+Xinen  inn   degn  cap_cmim  w=13u   l=13u
 
 * ---- base feed ---------------------------------------------------------------
 * 1.5 kohm, a quarter of the replica's feed in the bias cell
@@ -44,11 +44,5 @@ Xrmg   mute  mgate gnd   rppd  w=0.5u  l=9.6u
 Xbyp   vcas  gnd   cap_cmim  w=32u   l=32u
 
 * ---- wire estimates ----------------------------------------------------------
-Cwip   inp   gnd   5f   $ wire estimate, pad to DC block
-Cwin   inn   gnd   5f   $ wire estimate, pad to DC block
-Cwbp   bp    gnd   3f   $ wire estimate, base
-Cwbn   bn    gnd   3f   $ wire estimate, base
-Cwop   outp  gnd   5f   $ wire estimate, collector to tank
-Cwon   outn  gnd   5f   $ wire estimate, collector to tank
 
 .ends lna

@@ -13,8 +13,8 @@
 .param l_bond    = 1.5n
 .param l_emitter = 0.3n
 .param l_tank    = '0.8n/(1+shift/100)**2'
-.param l_vi      = 3.7n
-.param l_if      = 71n
+.param l_vi      = 3.0n
+.param l_if      = 47n
 .param q_coil    = 10
 
 * ---- input bond wires ----------------------------------------------------------
@@ -23,12 +23,20 @@ Rbp   lb_p    inp     {6.2832 * f_rf * l_bond / q_coil}
 Lbn   rfn     lb_n    {l_bond}
 Rbn   lb_n    inn     {6.2832 * f_rf * l_bond / q_coil}
 
+* ---- pad capacitance --------------------------------------------------------------
+* The kit's bondpad model has no capacitance. 40 fF a pad is an estimate for an
+* unshielded pad on the top metals, placed at the die side of the bond wire.
+Cpadp inp     gnd     40f   $ pad estimate
+Cpadn inn     gnd     40f   $ pad estimate
+Cpadl lop     gnd     40f   $ pad estimate
+Cpadm lon     gnd     40f   $ pad estimate
+
 * ---- LNA and its degeneration --------------------------------------------------
-Xlna  inp inn degp degn tankp tankn calp caln mute vbl vcas vcc gnd  lna
+Xlna  inp inn degp degn tankp tankn calp caln mute vbl vcas gnd  lna
 Lep   degp    le_p    {l_emitter}
-Rep   le_p    gnd     {6.2832 * f_rf * l_emitter / q_coil}
+Rep   le_p    lsen    {6.2832 * f_rf * l_emitter / q_coil}
 Len   degn    le_n    {l_emitter}
-Ren   le_n    gnd     {6.2832 * f_rf * l_emitter / q_coil}
+Ren   le_n    lsen    {6.2832 * f_rf * l_emitter / q_coil}
 
 * ---- tank --------------------------------------------------------------------------
 Ltp   vcc     lt_p    {l_tank}
@@ -40,16 +48,16 @@ Xbank tankp tankn b0 b1 b2 b3 gnd  bank
 * ---- mixer and its coils -----------------------------------------------------------
 Xmix  tankp tankn vdegp vdegn lop lon ifp ifn vbm vlo gnd  mixer
 Lmp   vdegp   lm_p    {l_vi}
-Rmp   lm_p    gnd     {6.2832 * f_rf * l_vi / q_coil}
+Rmp   lm_p    msen    {6.2832 * f_rf * l_vi / q_coil}
 Lmn   vdegn   lm_n    {l_vi}
-Rmn   lm_n    gnd     {6.2832 * f_rf * l_vi / q_coil}
+Rmn   lm_n    msen    {6.2832 * f_rf * l_vi / q_coil}
 Lifp  vcc     lif_p   {l_if}
 Rifp  lif_p   ifp     {6.2832 * f_if * l_if / q_coil}
 Lifn  vcc     lif_n   {l_if}
 Rifn  lif_n   ifn     {6.2832 * f_if * l_if / q_coil}
 
 * ---- bias and detector -------------------------------------------------------------
-Xbias en vbl vcas vbm vlo idet vcc vddl gnd  bias
+Xbias en vbl vcas vbm vlo idet lsen msen vcc vddl gnd  bias
 Xdet  tankp tankn det_en sel trk clk cmp idet vddl gnd  detector
 
 * ---- calibration logic -----------------------------------------------------------

@@ -141,12 +141,21 @@ def measure(time, wave, report=print, detail=False):
     return {"code": chosen, "gain_db": gain_db, "settle_ns": settle * 1e9, "cal_loss_db": loss}
 
 
+def log_figure(log, pattern, what):
+    found = re.findall(pattern, log.read_text(errors="replace")) if log.is_file() else []
+    if not found:
+        raise waves.WaveError(f"{log}: no {what}")
+    return float(found[-1])
+
+
 def cpu_seconds(log):
     # The bench's last line reads the run's user and system time from /proc.
-    found = re.findall(r"ngspice cpu seconds:\s*([0-9.eE+-]+)", log.read_text(errors="replace")) if log.is_file() else []
-    if not found:
-        raise waves.WaveError(f"{log}: no CPU time")
-    return float(found[-1])
+    return log_figure(log, r"ngspice cpu seconds:\s*([0-9.eE+-]+)", "CPU time")
+
+
+def iterations(log):
+    # ngspice's own count of transient Newton iterations, from rusage.
+    return log_figure(log, r"(?m)^Transient iterations\s*=\s*([0-9]+)\s*$", "transient iteration count")
 
 
 def main(argv=None):
@@ -157,6 +166,7 @@ def main(argv=None):
         time, wave = waves.read_wrdata(folder / "wake.txt", VECTORS)
         measure(time, wave, detail=detail)
         print(f"cpu_s = {cpu_seconds(folder / 'run.log'):.1f}")
+        print(f"tran_iterations = {iterations(folder / 'run.log'):.0f}")
     except (waves.WaveError, ValueError) as error:
         print(f"Error: wake extractor: {error}")
         return 1

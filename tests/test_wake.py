@@ -93,11 +93,20 @@ def test_short_sweep_fails():
 def test_main_reads_the_run_folder(tmp_path, capsys):
     time, wave = synthetic.make(chosen=9)
     synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("ngspice cpu seconds: 12.5\n")
+    (tmp_path / "run.log").write_text("Transient iterations = 2015\nTransient timepoints = 1000\nngspice cpu seconds: 12.5\n")
     assert wake.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "code = 9" in printed
     assert "cpu_s = 12.5" in printed
+    assert "tran_iterations = 2015" in printed
+
+
+def test_main_fails_without_the_iteration_count(tmp_path, capsys):
+    time, wave = synthetic.make(chosen=9)
+    synthetic.write(tmp_path / "wake.txt", time, wave)
+    (tmp_path / "run.log").write_text("Transient timepoints = 1000\nngspice cpu seconds: 12.5\n")
+    assert wake.main([str(tmp_path)]) == 1
+    assert "iteration" in capsys.readouterr().out
 
 
 def test_main_fails_without_its_file(tmp_path, capsys):
