@@ -49,13 +49,17 @@ build/logic/cal_logic_gates.spice: build/logic/cal_search.json flow/spice_netlis
 # ---- daily runs ------------------------------------------------------------------
 # signoff sim exits non-zero while any row of the run is missed. The figures
 # are read from the run folder, and the extractor fails on a missing run.
+# The wake rows ask for other conditions too (en dropped, a beating signal, a
+# late en, 85 C); setting every one of them leaves the single typical run.
+TYPICAL = --at en_drop=0 --at rf_beat=0 --at rf_phase=180 --at en_late=0 --at temp=27
+
 typ: all
-	signoff sim $(CONFIG) wake --corner tt --samples 0 --at shift=0 --out build/signoff/tanrx5.sim.wake || true
-	@set -o pipefail; $(PYTHON) -m tanrx5.wake $(WAKE_RUN)/tt | grep -E '^(code|if_dbm|gain_db) =|^Error'
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --at shift=0 $(TYPICAL) --out build/signoff/tanrx5.sim.wake || true
+	@set -o pipefail; $(PYTHON) -m tanrx5.wake $$(ls -d $(WAKE_RUN)/tt* | head -n 1) | grep -E '^(code|if_dbm|gain_db) =|^Error'
 
 cal: all
-	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 --at shift=$(SHIFT) --out build/signoff/tanrx5.sim.wake || true
-	@$(PYTHON) -m tanrx5.wake $$(ls -d $(WAKE_RUN)/$(CORNER)_shift_$(SHIFT)* | head -n 1) --detail
+	signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 --at shift=$(SHIFT) $(TYPICAL) --out build/signoff/tanrx5.sim.wake || true
+	@$(PYTHON) -m tanrx5.wake $$(ls -d $(WAKE_RUN)/$(CORNER)* | head -n 1) --detail
 
 # ---- crossings ------------------------------------------------------------------------
 # Each block's bench at the crossings of the specified ranges, outside CI. A bench

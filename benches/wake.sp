@@ -28,6 +28,9 @@ tanrx5 wake-up, calibration and conversion gain
 .param en_late   = 0
 .param t_en      = {2.5n+en_late*7.6n}
 .param t_code    = 6n
+* The forced sweep holds code 0 for t_tone more, because the tone turns on with
+* force and takes about 10 ns to settle.
+.param t_tone    = 10n
 * en_drop = 1 drops en for 30 ns at code 7 of the first search. rf_beat = 1
 * moves the RF 5 MHz above the tone and starts it rf_phase degrees from it.
 .param en_drop   = 0
@@ -35,11 +38,11 @@ tanrx5 wake-up, calibration and conversion gain
 .param rf_phase  = 180
 .param t_drop    = 't_en + 200n'
 .param t_last_en = 't_en + en_drop * 230n'
-.param t_sweep   = 't_last_en + 415n'
+.param t_sweep   = 't_last_en + 415n + en_late * 2.4n'
 * The run ends 0.6 ns after the bench's code sources roll over, which is ahead
 * of the roll-over reaching the bank through the logic and clear of any clock
 * edge. An end time on an edge can leave a last step of zero length.
-.param t_stop    = 't_sweep + 16 * t_code + 0.6n'
+.param t_stop    = 't_sweep + t_tone + 16 * t_code + 0.6n'
 .csparam t_last_en = 't_last_en'
 
 * ---- supplies --------------------------------------------------------------------
@@ -77,10 +80,10 @@ Ven    en_src    0  pwl(0 0 {t_en} 0 {t_en + 100p} {vddl} {t_drop} {vddl} {t_dro
 +                       {t_drop + 30n} {vddl * (1 - en_drop)} {t_drop + 30.1n} {vddl})
 Vclk   clk_src   0  pulse(0 {vddl} 0 100p 100p 4.9n 10n)
 Vforce force_src 0  pwl(0 0 {t_sweep} 0 {t_sweep + 100p} {vddl})
-Vf0    f0_src    0  pulse(0 {vddl} {t_sweep + 1 * t_code} 100p 100p {1 * t_code - 100p} {2 * t_code})
-Vf1    f1_src    0  pulse(0 {vddl} {t_sweep + 2 * t_code} 100p 100p {2 * t_code - 100p} {4 * t_code})
-Vf2    f2_src    0  pulse(0 {vddl} {t_sweep + 4 * t_code} 100p 100p {4 * t_code - 100p} {8 * t_code})
-Vf3    f3_src    0  pulse(0 {vddl} {t_sweep + 8 * t_code} 100p 100p {8 * t_code - 100p} {16 * t_code})
+Vf0    f0_src    0  pulse(0 {vddl} {t_sweep + t_tone + 1 * t_code} 100p 100p {1 * t_code - 100p} {2 * t_code})
+Vf1    f1_src    0  pulse(0 {vddl} {t_sweep + t_tone + 2 * t_code} 100p 100p {2 * t_code - 100p} {4 * t_code})
+Vf2    f2_src    0  pulse(0 {vddl} {t_sweep + t_tone + 4 * t_code} 100p 100p {4 * t_code - 100p} {8 * t_code})
+Vf3    f3_src    0  pulse(0 {vddl} {t_sweep + t_tone + 8 * t_code} 100p 100p {8 * t_code - 100p} {16 * t_code})
 Rden   en_src    en      200
 Rdclk  clk_src   clk     200
 Rdfrc  force_src force   200

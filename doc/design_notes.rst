@@ -384,7 +384,156 @@ they did once outside CI when 30 runs were started together.
 6.10 Operating point of the stability bench
 -------------------------------------------
 
-The CI run noted that the stability bench reaches its operating point only
-through ngspice's transient fallback, so the loop is linearised around a
-point that may not be settled. The phase margins of 76 to 88 degrees stand
-as open until the bench finds a true operating point.
+The first build's stability bench reached its operating point only through
+ngspice's transient fallback. With the rebuilt bias cell, the bench's log at
+tt, ss_hot and ss_cold shows the operating point reached by dynamic gmin
+stepping and no transient fallback. At ff_cold gmin and source stepping still
+fail and the transient fallback finishes (sign-off run of this revision), and
+.nodeset hints on the core and servo nodes made the fallback itself fail, so
+they were taken out. The case stays open.
+
+6.11 Wake run cost with the drawn core
+--------------------------------------
+
+The extracted core made a wake run dearer. Scratch runs of the tt wake deck,
+each alone on a core, gave the figures below (one run each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Deck
+     - CPU-s
+     - Time points
+     - Iterations
+     - Gain (dB)
+   * - Schematic core, servos and damper
+     - 341
+     - 103,913
+     - 352,859
+     - 18.65
+   * - Extracted core, 5 ps step
+     - 538
+     - 104,874
+     - 354,087
+     - 18.27
+   * - Extracted core, 8 ps step
+     - 471
+     - 93,512
+     - 315,863
+     - 17.93
+   * - Extracted core, 10 ps step
+     - 513
+     - 101,078
+     - 342,908
+     - 17.82
+   * - Extracted core, reltol 2e-3
+     - 523
+     - 103,580
+     - 347,530
+     - 18.27
+
+The time step is set by the truncation error near 5 ps whatever the limit, and
+a longer limit moves the gain by 0.34 to 0.44 dB, so the step stays at 5 ps.
+reltol 2e-3 leaves the gain unchanged and saves 3 %, which is not worth a
+looser tolerance. The extraction costs 58 %, because Magic writes every finger
+of the bank's four switches and the LNA's mute as a device of its own (114 in
+all, against 5 in the schematic), and each is a full PSP evaluation at every
+time point. Writing the fingers back as one device each gave a tank resonance
+1.3 % higher and an S11 0.4 dB better than Magic's own netlist at ss_hot (lna
+bench), so that netlist is not signed off and the fingers stay. The bench's
+drivers are now real edges behind 200 ohm instead of kit buffers, which
+removed 28 MOS. The wake_cpu and wake_iterations rows stay open with these
+figures. The iteration count stays near 350,000 because the step is fixed by
+accuracy, and the limit of the wake_iterations row, 112,000, scales the count
+of the extracted run by 170 over 538 CPU-s.
+
+6.12 First forced code read while the tone was turning on
+----------------------------------------------------------
+
+With the drawn core, the cal_loss runs at ss_hot with the resonance 10 % low
+kept code 0 against a best forced code of 1, 1.24 to 1.33 dB down on all three
+samples (wake bench, extracted core). During the search the tank swung 137 mV
+at code 0 and 120 mV at code 1, but the forced sweep read 102 and 118 mV. The
+tone is turned on by force at the start of the sweep and settles with a 2 ns
+time constant, and code 0's window began 2 ns after force, so the reference
+read code 0 about 2.5 dB low. The bench now holds code 0 for 10 ns more, and
+the extractor reads each forced code at the end of its slot. A test with the
+first 2.5 ns of code 0 at 60 % of its amplitude fails with the old window and
+passes with the new one.
+
+6.13 Crossings
+--------------
+
+make crossings runs each block's bench, on the extracted core, at four
+crossings of the specified ranges, outside CI. The figures of one run are
+listed below (schematic bias cell and detector).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss, -20 C, high supply
+     - ff, 85 C, low supply
+     - ss, fast passives
+     - ff, slow passives
+   * - lna: S11 (dB)
+     - -8.56
+     - -8.01
+     - -8.42
+     - -8.26
+   * - lna: noise figure (dB)
+     - 3.56
+     - 2.79
+     - 3.35
+     - 2.94
+   * - lna: image rejection (dB)
+     - 15.57
+     - 15.96
+     - 15.82
+     - 15.71
+   * - lna: LNA current (mA)
+     - 2.62
+     - 2.48
+     - 3.34
+     - 1.95
+   * - bank: MSB recovery (ns)
+     - 9.09
+     - 6.91
+     - 6.94
+     - 9.21
+   * - mixer: IF resonance (GHz)
+     - 0.945
+     - 0.972
+     - 0.968
+     - 0.947
+   * - mixer: quad VCE, largest (V)
+     - 1.484
+     - 1.420
+     - 1.308
+     - 1.583
+   * - startup: bias start-up (ns)
+     - 40.1
+     - 32.9
+     - 29.9
+     - 36.4
+   * - stability: LNA servo margin (deg)
+     - 49.0
+     - 70.6
+     - 70.7
+     - failed
+   * - detector: decisions
+     - 4 of 4
+     - 4 of 4
+     - 4 of 4
+     - failed
+
+Three cases miss. The stage currents follow the core's gate-source voltage
+over its rppd, and the sense resistor is rppd too, so when the transistors
+and the passives take opposite corners the stage currents leave the window of
+2.25 to 2.75 mA (1.95 and 3.34 mA). The gain and noise figure stay inside
+their limits there. The bias start-up takes 40.1 ns at ss, -20 C and the high
+supply. At ff with slow passives the stability bench's operating point and
+the detector bench's transient stopped (time step too small at a stack's foot
+switch). These stay open on the pending list as crossings.

@@ -26,8 +26,11 @@ GAIN_WINDOW = 20e-9
 SETTLE_WINDOW = 4 / F_IF
 SETTLE_STEP = 0.25e-9
 SETTLE_DB = 1.0
-# Forced codes: skip the switching edge, then 15 RF periods.
+# Forced codes: 15 RF periods at the end of each code, clear of the next edge,
+# and at least 2 ns after its own. The first code lasts longer on the bench, so
+# that the tone's own turn-on has settled when it is read.
 CODE_DELAY = 2e-9
+CODE_END = 0.5e-9
 CODE_WINDOW = 15 / F_RF
 
 
@@ -66,8 +69,9 @@ def forced_sweep(time, wave, t_force, threshold):
     tank = wave["tankp"] - wave["tankn"]
     amplitudes = {}
     for begin, end in zip(bounds[:-1], bounds[1:]):
-        start = begin + CODE_DELAY
-        if start + CODE_WINDOW <= end:
+        # The run's end is no edge, so the last code is read right up to it.
+        start = end - CODE_END * (end < bounds[-1]) - CODE_WINDOW
+        if start >= begin + CODE_DELAY:
             code = code_at(time, wave, start, threshold)
             amplitudes[code] = waves.amplitude(time, tank, F_RF, start, start + CODE_WINDOW)
     return amplitudes

@@ -131,3 +131,22 @@ def test_silent_if_before_the_mixer_wakes():
     wave["ifn"] = np.where(quiet, 2.45, wave["ifn"])
     found = figures(time, wave)
     assert found["settle_ns"] == pytest.approx(245, abs=5)
+
+
+def test_first_forced_code_is_read_after_the_tone_settles():
+    # The tone turns on with force, so the first 2.5 ns of code 0 read 40 % low.
+    time, wave = synthetic.make(chosen=0)
+    ramp = (time >= synthetic.T_FORCE) & (time < synthetic.T_FORCE + 2.5e-9)
+    for name, middle in (("tankp", 2.48), ("tankn", 2.48)):
+        wave[name] = np.where(ramp, middle + 0.6 * (wave[name] - middle), wave[name])
+    found = figures(time, wave)
+    assert found["best_code"] == 0
+    assert found["cal_loss_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_last_forced_code_is_read_up_to_the_end_of_the_run():
+    # The run ends 5.2 ns into code 15, so no room is left for a next edge.
+    time, wave = synthetic.make()
+    keep = time < synthetic.T_FORCE + 15 * synthetic.T_CODE + 5.2e-9
+    found = figures(time[keep], {name: value[keep] for name, value in wave.items()})
+    assert found["best_code"] == 5

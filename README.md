@@ -21,7 +21,7 @@ The signal path and the calibration loop are shown below.
                      gnd        [ bank ] [ detector ]
                                     ▲ b[3:0]    │ cmp       ▲ sel trk det_en
                                     └── kit buffers ◄── [ cal_search ] ◄── clk en force fcode[3:0]
- en ──► [ bias ] ──► vbl vcas vbm vlo idet
+ en ──► [ bias ] ──► vbl vcas vbm vlo idet   ◄── lsen msen (emitter coils' common nodes)
  busy | force (kit OR gate) ──► lna mute: shorts rfp/rfn while the tone is on
 ```
 
@@ -29,10 +29,10 @@ The blocks are listed in the following table.
 
 | Block      | File                  | Function |
 |------------|-----------------------|----------|
-| lna        | ip/lna.spice          | Cascode pair with coil degeneration, DC block, calibration coupling, antenna mute |
-| bank       | ip/bank.spice         | 4-bit binary cap_cmim bank with sg13_lv switches |
-| mixer      | ip/mixer.spice        | Coil-degenerated V-I pair and Gilbert quad, terminated LO port |
-| bias       | ip/bias.spice         | Reference, start-up, base-current replicas, cascode and quad stacks |
+| lna        | ip/lna.spice, layout/lna.py | Cascode pair with coil degeneration, DC block, calibration coupling, antenna mute |
+| bank       | ip/bank.spice, layout/bank.py | 4-bit binary cap_cmim bank with sg13_lv switches |
+| mixer      | ip/mixer.spice, layout/mixer.py | Coil-degenerated V-I pair and Gilbert quad, terminated LO port, IF common-mode damper |
+| bias       | ip/bias.spice         | Reference, start-up, stage current servos with replica presets, cascode and quad stacks |
 | detector   | ip/detector.spice     | Squarer, ping-pong hold capacitors, clocked comparator |
 | tanrx5     | ip/tanrx5.spice       | Top level with the coils, the kit buffers and the logic |
 | cal_search | rtl/cal_search.sv     | Peak search, synchronizer, code override |
@@ -40,34 +40,39 @@ The blocks are listed in the following table.
 ## 2 Results
 
 The full table of every row is written by `signoff run` to
-build/signoff/tanrx5/spec/table.md. The main figures at the typical corner and at the worst of the four corners
-(tt, ss_hot, ss_cold, ff_cold) are listed in the following table.
+build/signoff/tanrx5/spec/table.md. The main figures at the typical corner and at
+the worst of the four corners (tt, ss_hot, ss_cold, ff_cold) are listed in the
+following table. LNA, bank and mixer are simulated from their extracted
+layouts (capacitance only) in every figure below; the bias cell and the
+detector are schematics.
 
 | Row | Limit | tt | Worst corner | Run |
 |-----|-------|----|--------------|-----|
-| Conversion gain after calibration | at least 16 dB | 18.96 dB | 16.62 dB (ss_hot) | wake, schematic |
-| Chosen code against the best forced code | within 1.5 dB | 0.00 dB | 0.14 dB (ss_hot, shift -10, sample 3) | wake, schematic |
-| Enable to gain within 1 dB | at most 400 ns | 387.7 ns | 388.2 ns (ss_hot) | wake, schematic |
-| Supply current, both supplies | at most 18 mA | 11.94 mA | | wake, schematic |
-| LNA collector current | 2.25 to 2.75 mA | 2.53 mA | 2.70 mA (ff_cold) | wake, schematic |
-| S11 at 5.2 GHz | at most -7 dB | -11.26 dB | -9.27 dB (ss_hot) | lna, schematic |
-| Noise figure, .noise estimate | at most 4.5 dB | 3.24 dB | 3.96 dB (ss_hot) | lna, schematic |
-| Image rejection at 3.3 GHz (stretch) | at least 15 dB | 15.26 dB | 14.99 dB (ss_hot) | lna, schematic |
-| Power-down current at 85 C | at most 10 uA | 5.36 uA | 6.91 uA (ff_cold) | pdn, schematic |
-| Bias start-up | at most 40 ns | 32.9 ns | 38.0 ns (ff_cold) | startup, schematic |
-| Bias loop phase margin | at least 45 deg | 83.1 deg | 76.2 deg (ff_cold) | stability, schematic |
-| Detector step at 0.10 V | at least 30 mV | 47.2 mV | 43.7 mV (ss_hot) | detector, schematic |
-| Largest VCE of a biased NPN | at most 1.6 V | 1.57 V | 1.71 V (ff_cold), open | wake, schematic |
-| Calibration loss, signal 5 MHz off the tone | at most 1.5 dB | 0.00 dB | | wake, schematic |
-| Calibration loss, en dropped for 30 ns | at most 1.5 dB | 0.00 dB | | wake, schematic |
-| CPU time of one wake run | at most 300 s | 339 s | 364 s (ff_cold, shift -10), open | wake |
+| Conversion gain after calibration | at least 16 dB | 20.87 dB | 18.79 dB (ss_hot) | wake, extracted core |
+| Chosen code against the best forced code | within 1.5 dB | 0.00 dB | 0.21 dB (ss_hot, shift +10, sample 3) | wake, extracted core |
+| Enable to gain within 1 dB | at most 400 ns | 388.5 ns | 390.2 ns (ss_hot and ss_cold, en late, shift -10) | wake, extracted core |
+| Supply current, both supplies | at most 18 mA | 12.7 mA | | wake, extracted core |
+| LNA collector current | 2.25 to 2.75 mA | 2.52 mA | 2.94 mA (ff_cold, mismatch sample 3), open | wake, extracted core |
+| Mixer collector current | 2.25 to 2.75 mA | 2.53 mA | 2.66 mA (ff_cold, mismatch sample 3) | wake, extracted core |
+| S11 at 5.2 GHz | at most -7 dB | -8.46 dB | -7.75 dB (ss_hot) | lna, extracted core |
+| Noise figure, .noise estimate | at most 4.5 dB | 3.10 dB | 3.69 dB (ss_hot) | lna, extracted core |
+| Image rejection at 3.3 GHz (stretch) | at least 15 dB | 15.61 dB | 15.39 dB (ss_hot) | lna, extracted core |
+| Power-down current at 85 C | at most 10 uA | 5.46 uA | 7.32 uA (ff_cold) | pdn, extracted core |
+| Bias start-up | at most 40 ns | 31.6 ns | 34.2 ns (ss_cold) | startup, extracted core |
+| Bias loop phase margin | at least 45 deg | 70.9 deg | 63.1 deg (ff_cold) | stability, schematic bias |
+| Current servo phase margin | at least 45 deg | 59.3 deg | 57.1 deg (ss_cold, LNA) | stability, schematic bias |
+| Largest VCE of a biased NPN | at most 1.6 V | 1.49 V | 1.64 V (ff, 85 C), open | wake, extracted core |
+| Smallest VCE of a biased NPN | at least 0.6 V | 0.86 V | 0.61 V (ss_cold, shift -10, sample 1) | wake, extracted core |
+| CPU time of one wake run | at most 300 s | 551 s | 752 s (ff_cold, shift -10), open | wake |
 
-Every figure above comes from the schematic, since the core is not drawn
-yet, and none comes from the model, which is not built yet. All of them were
-read from one run of .ci/run on a fresh clone (`signoff run
-signoff/tanrx5.toml`, 1841 s on 8 cores), which ended SIGNOFF OPEN. The rows
-still open, with their reasons and best figures, are listed in
-signoff/pending.
+All figures come from one `signoff run signoff/tanrx5.toml` of this revision
+(3693 s for its spec check on 8 cores, SIGNOFF FAIL before the fixes of the
+forced sweep's windows), except the cal_loss, late-enable and ss_cold mismatch
+figures, which the fixed extractor read from the same runs' waveforms. None
+comes from the model, which is not built yet. The drawn cells are signed off
+on their own by signoff/lna.toml, signoff/bank.toml and signoff/mixer.toml
+(DRC, LVS and one row each). The rows still open, with their reasons and best
+figures, are listed in signoff/pending.
 
 ## 3 Set-up and use
 
@@ -79,9 +84,15 @@ make typ     # builds the logic and runs the whole front end at tt
 make test    # Python tests, logic test and signoff run on every configuration
 ```
 
-`make typ` prints the chosen code, the IF power and the conversion gain.
-`make cal SHIFT=-10` moves the tank resonance 10 % low and prints each search
-step, the chosen code, the forced-code sweep and the gain.
+`make typ` prints the chosen code, the IF power and the conversion gain from
+one wake run at tt (code 5, 20.87 dB on the extracted core). `make cal
+SHIFT=-10` moves the tank resonance 10 % low and prints each search step, the
+chosen code, the forced-code sweep and the gain. `make core` draws the core
+with layout/core.py, runs each cell's DRC, LVS and row, and runs the lna bench
+on the extracted core. `make crossings` runs the block benches at the
+crossings of the specified ranges, outside CI. PNG views of the three cells
+are doc/layout_lna.png, doc/layout_bank.png and doc/layout_mixer.png
+(layout/png.py).
 
 ## 4 Sign-off
 
