@@ -359,7 +359,7 @@ common-mode kick on the tank reaches the IF nodes, whose common mode only
 the 71 nH coils and small capacitances hold. A 5 kohm gate resistor on each
 bank switch slowed the kick but moved the bank's recovery from 9.1 to
 15.1 ns at ss_hot, past the 10 ns of the bank_recovery row, and was taken
-out. The rows stay open until the IF common mode is damped.
+out. The IF common mode is now damped at the IF port (3.5).
 
 6.8 Collector currents spread with mismatch
 -------------------------------------------
@@ -368,15 +368,18 @@ The cal_loss runs carry mismatch, and their LNA collector current at tt moved
 from 2.02 to 3.98 mA over the three samples, with the mixer from 2.20 to
 3.50 mA (wake bench, schematic, CI run). The gain followed, from 16.7 to
 18.5 dB at shift +10. The kit's HBT mismatch varies each instance's area, so
-the replica and its stage no longer share a current density. This is open:
-the replicas need more devices in common with their stages, or a ratio set
-by matched groups, before a mismatch row on the currents can hold.
+the replica and its stage no longer share a current density. The currents
+are now held by the servos of 4.4, and what is left is the servos' own
+offset (signoff/pending).
 
 6.9 Run time of CI
 ------------------
 
-Two full runs of .ci/run on a fresh clone took 2021 s and 1841 s of wall
-time on 8 cores, against the aim of 30 minutes. The 31 wake runs take about 27 minutes of it,
+Two full runs of .ci/run on a fresh clone of the first build took 2021 s and
+1841 s of wall time on 8 cores, against the aim of 30 minutes. With the drawn
+core, one run took 3437 s, of which the spec check of signoff/tanrx5.toml
+took 3300 s and the three cells' configurations about 2 minutes; its wake
+runs took up to 624 CPU-s at tt under that load. The 31 wake runs take about 27 minutes of it,
 since signoff runs eight at a time. Each wake run has a time-out of 20
 minutes of wall time, so runs that share cores beyond the 8 can time out, as
 they did once outside CI when 30 runs were started together.

@@ -49,7 +49,7 @@ detector are schematics.
 | Row | Limit | tt | Worst corner | Run |
 |-----|-------|----|--------------|-----|
 | Conversion gain after calibration | at least 16 dB | 20.87 dB | 18.79 dB (ss_hot) | wake, extracted core |
-| Chosen code against the best forced code | within 1.5 dB | 0.00 dB | 0.21 dB (ss_hot, shift +10, sample 3) | wake, extracted core |
+| Chosen code against the best forced code | within 1.5 dB | 0.00 dB | 0.22 dB (ss_hot, shift +10, sample 3) | wake, extracted core |
 | Enable to gain within 1 dB | at most 400 ns | 388.5 ns | 390.2 ns (ss_hot and ss_cold, en late, shift -10) | wake, extracted core |
 | Supply current, both supplies | at most 18 mA | 12.7 mA | | wake, extracted core |
 | LNA collector current | 2.25 to 2.75 mA | 2.52 mA | 2.94 mA (ff_cold, mismatch sample 3), open | wake, extracted core |
@@ -63,13 +63,11 @@ detector are schematics.
 | Current servo phase margin | at least 45 deg | 59.3 deg | 57.1 deg (ss_cold, LNA) | stability, schematic bias |
 | Largest VCE of a biased NPN | at most 1.6 V | 1.49 V | 1.64 V (ff, 85 C), open | wake, extracted core |
 | Smallest VCE of a biased NPN | at least 0.6 V | 0.86 V | 0.61 V (ss_cold, shift -10, sample 1) | wake, extracted core |
-| CPU time of one wake run | at most 300 s | 551 s | 752 s (ff_cold, shift -10), open | wake |
+| CPU time of one wake run | at most 300 s | 624 s | 830 s (slowest of the 33 CI runs), open | wake |
 
-All figures come from one `signoff run signoff/tanrx5.toml` of this revision
-(3693 s for its spec check on 8 cores, SIGNOFF FAIL before the fixes of the
-forced sweep's windows), except the cal_loss, late-enable and ss_cold mismatch
-figures, which the fixed extractor read from the same runs' waveforms. None
-comes from the model, which is not built yet. The drawn cells are signed off
+All figures come from one run of .ci/run on a fresh clone of this revision
+(3437 s of wall time on 8 cores), which ended SIGNOFF OPEN. None comes from
+the model, which is not built yet. The drawn cells are signed off
 on their own by signoff/lna.toml, signoff/bank.toml and signoff/mixer.toml
 (DRC, LVS and one row each). The rows still open, with their reasons and best
 figures, are listed in signoff/pending.
