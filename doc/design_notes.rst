@@ -379,7 +379,37 @@ Two full runs of .ci/run on a fresh clone of the first build took 2021 s and
 1841 s of wall time on 8 cores, against the aim of 30 minutes. With the drawn
 core, one run took 3437 s, of which the spec check of signoff/tanrx5.toml
 took 3300 s and the three cells' configurations about 2 minutes; its wake
-runs took up to 624 CPU-s at tt under that load. The 31 wake runs take about 27 minutes of it,
+runs took up to 624 CPU-s at tt under that load. The jobs of that run are
+listed below. Only the wake runs print their CPU time, so the other jobs are
+given as wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Job
+     - Core-seconds
+     - Wall time (s)
+   * - 33 wake runs (sum of cpu_s)
+     - 20,861
+     - about 3,200
+   * - Other benches of signoff/tanrx5.toml at four corners, and the bank
+       fault
+     - not read
+     - about 100
+   * - lna, bank and mixer configurations (DRC, LVS, extraction, one row)
+     - not read
+     - about 110
+   * - Python tests, logic test, logic synthesis, layout
+     - not read
+     - about 40
+   * - Whole run
+     -
+     - 3,437
+
+The wake runs alone need 20,861 core-s against the 14,400 that 30 minutes on
+8 cores give, so the table does not add up to 30 minutes. That aim stays open
+as ci_wall_time on the pending list. The 31 wake runs take about 27 minutes of it,
 since signoff runs eight at a time. Each wake run has a time-out of 20
 minutes of wall time, so runs that share cores beyond the 8 can time out, as
 they did once outside CI when 30 runs were started together.

@@ -74,6 +74,33 @@ class Drawing:
         self.layout.write(str(path), options)
 
 
+class Mirror:
+    """Draws a shape on the p side and its mirror image on the n side."""
+
+    def __init__(self, drawing, cell):
+        self.drawing = drawing
+        self.cell = cell
+
+    def place(self, child, x, y, rotation=0, mirror=False):
+        trans = db.Trans(rotation, mirror, um(x), um(y))
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(2, True, 0, 0) * trans))
+
+    def single(self, child, x, y, rotation=0):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, False, um(x), um(y))))
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.drawing.rect(self.cell, layer, x1, y1, x2, y2)
+        self.drawing.rect(self.cell, layer, -x1, y1, -x2, y2)
+
+    def one(self, layer, x1, y1, x2, y2):
+        self.drawing.rect(self.cell, layer, x1, y1, x2, y2)
+
+    def label(self, layer, names, x, y):
+        self.drawing.label(self.cell, layer, names[0], x, y)
+        self.drawing.label(self.cell, layer, names[1], -x, y)
+
+
 def main(argv):
     names = argv or CELLS
     for name in names:

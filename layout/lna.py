@@ -2,6 +2,8 @@
 # lna.py  Layout of the differential cascode LNA
 # ==============================================================================
 
+from core import Mirror
+
 # ---- device sizes ------------------------------------------------------------
 NPN_NX          = 4          # Xq1p Xq1n Xq2p Xq2n
 BLOCK_SIDE      = 26.0       # Xblkp Xblkn, um
@@ -56,29 +58,9 @@ def microns(value):
     return f"{value:g}u"
 
 
-class Half:
-    """Draws a shape on the p side and its mirror image on the n side."""
-
-    def __init__(self, drawing, cell):
-        self.drawing = drawing
-        self.cell = cell
-
-    def rect(self, layer, x1, y1, x2, y2):
-        self.drawing.rect(self.cell, layer, x1, y1, x2, y2)
-        self.drawing.rect(self.cell, layer, -x1, y1, -x2, y2)
-
-    def place(self, child, x, y, rotation=0):
-        self.drawing.place(self.cell, child, x, y, rotation=rotation)
-        self.drawing.place(self.cell, child, -x, y, rotation=(2 - rotation) % 4, mirror=True)
-
-    def label(self, layer, names, x, y):
-        self.drawing.label(self.cell, layer, names[0], x, y)
-        self.drawing.label(self.cell, layer, names[1], -x, y)
-
-
 def draw(drawing):
     top = drawing.layout.create_cell("lna")
-    half = Half(drawing, top)
+    half = Mirror(drawing, top)
 
     def rect(layer, x1, y1, x2, y2):
         drawing.rect(top, layer, x1, y1, x2, y2)

@@ -2,7 +2,7 @@
 # mixer.py  Layout of the Gilbert mixer
 # ==============================================================================
 
-from core import db, um
+from core import Mirror, db, um
 
 # ---- device sizes (ip/mixer.spice) ----------------------------------------------
 VI_NX           = 4          # XQvip XQvin
@@ -67,33 +67,6 @@ def microns(value):
 
 def row_right(fingers):
     return -ROW_LEFT + PITCH * (fingers - 1)
-
-
-class Mirror:
-    """Draws a shape on the p side and its mirror image on the n side."""
-
-    def __init__(self, drawing, cell):
-        self.drawing = drawing
-        self.cell = cell
-
-    def place(self, child, x, y, rotation=0, mirror=False):
-        trans = db.Trans(rotation, mirror, um(x), um(y))
-        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(2, True, 0, 0) * trans))
-
-    def single(self, child, x, y, rotation=0):
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, False, um(x), um(y))))
-
-    def rect(self, layer, x1, y1, x2, y2):
-        self.drawing.rect(self.cell, layer, x1, y1, x2, y2)
-        self.drawing.rect(self.cell, layer, -x1, y1, -x2, y2)
-
-    def one(self, layer, x1, y1, x2, y2):
-        self.drawing.rect(self.cell, layer, x1, y1, x2, y2)
-
-    def label(self, layer, names, x, y):
-        self.drawing.label(self.cell, layer, names[0], x, y)
-        self.drawing.label(self.cell, layer, names[1], -x, y)
 
 
 def draw(drawing):
