@@ -76,6 +76,24 @@ crossings: all
 		head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done | tee build/crossings/summary.txt
 
+# ---- worst mismatch sample ------------------------------------------------------
+# signoff cannot run one chosen sample, so the wake deck is run here, outside CI,
+# at the seed of the detector's worst sample at each corner and at both shifts.
+# A mismatch run already in its folder is read, not repeated.
+WORST_CORNERS := ss_hot ff_cold
+WORST_RUN     ?= build/signoff/tanrx5.sim.detector_mismatch
+
+.PHONY: worst-sample
+worst-sample: all
+	mkdir -p $(dir $(WORST_RUN)) build/worst_sample
+	for corner in $(WORST_CORNERS); do \
+		test -d $(WORST_RUN).$$corner/spec/detector_mismatch || \
+		signoff sim $(CONFIG) detector_mismatch --corner $$corner --samples 30 -j 2 \
+			--out $(WORST_RUN).$$corner > $(WORST_RUN).$$corner.log 2>&1 || true; \
+	done
+	set -o pipefail; $(PYTHON) -m tanrx5.worst_sample $(WORST_CORNERS:%=$(WORST_RUN).%) --out build/worst_sample \
+		| tee build/worst_sample/summary.txt
+
 # ---- tests -------------------------------------------------------------------------
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -76,10 +76,10 @@ Xdet    tankp tankn det_en 0 0 0 cmp idet vddl 0  detector
 * last time it leaves a 1 % band counts.
 .control
 set num_threads=1
-save i(Ltp) i(Lifp) v(xdet.lowpass) vcas vlo tankp xlna.cp degp xmix.quad_p vdegp ifp xmix.col_p
+save i(Ltp) i(Ltn) i(Lifp) i(Lifn) v(xdet.lowpass) vcas vlo tankp xlna.cp degp xmix.quad_p vdegp ifp xmix.col_p
 tran 10p 150n
-let ilna  = i(Ltp)
-let imix  = i(Lifp)
+let ilna  = 0.5 * (i(Ltp) + i(Ltn))
+let imix  = 0.5 * (i(Lifp) + i(Lifn))
 let vdet  = v(xdet.lowpass)
 meas tran lna_end  avg ilna from=140n to=150n
 meas tran mix_end  avg imix from=140n to=150n

@@ -33,17 +33,21 @@ tanrx5 wake-up, calibration and conversion gain
 .param t_tone    = 10n
 * en_drop = 1 drops en for 30 ns at code 7 of the first search. rf_beat = 1
 * moves the RF 5 MHz above the tone and starts it rf_phase degrees from it.
+* sweep_only = 1 starts the forced sweep 60 ns after en, ahead of the search's
+* end, for a run that only needs the tone's peaks at every code (the VCE rows).
 .param en_drop   = 0
 .param rf_beat   = 0
 .param rf_phase  = 180
+.param sweep_only = 0
 .param t_drop    = 't_en + 200n'
 .param t_last_en = 't_en + en_drop * 230n'
-.param t_sweep   = 't_last_en + 415n + en_late * 2.4n'
+.param t_sweep   = 'sweep_only > 0.5 ? t_last_en + 60n : t_last_en + 415n + en_late * 2.4n'
 * The run ends 0.6 ns after the bench's code sources roll over, which is ahead
 * of the roll-over reaching the bank through the logic and clear of any clock
 * edge. An end time on an edge can leave a last step of zero length.
 .param t_stop    = 't_sweep + t_tone + 16 * t_code + 0.6n'
 .csparam t_last_en = 't_last_en'
+.csparam sweep_only = 'sweep_only'
 
 * ---- supplies --------------------------------------------------------------------
 Vvcc   vcc   0  {vdd}
@@ -108,8 +112,10 @@ Cload  ifp  ifn  0.2p
 * reltol 1e-3 halves the CPU time of a wake run against 1e-4, with the step
 * still held to 5 ps, about 38 points a period at 5.2 GHz. minbreak merges a
 * logic event with a time point that lands within 0.1 ps of it, which
-* otherwise can stop the run with a time step too small.
-.options reltol=1e-3 minbreak=1e-13
+* otherwise can stop the run with a time step too small. KLU and the looser
+* vntol and abstol left the tank and IF amplitudes unchanged to four digits in
+* a 60 ns comparison and save about an eighth of the CPU time.
+.options klu reltol=1e-3 vntol=1e-5 abstol=1e-10 minbreak=1e-13
 .param t_max = 5p
 .tran 2p {t_stop} 0 {t_max}
 .control
@@ -140,6 +146,7 @@ wrdata wake.txt v(ifp) v(ifn) v(xtop.tankp) v(xtop.tankn) v(busy) v(force) v(en)
 + v(xtop.b0) v(xtop.b1) v(xtop.b2) v(xtop.b3) v(xtop.cmp) v(xtop.trk) v(xtop.sel)
 + i(vvcc) i(vvddl) l.xtop.ltp#branch l.xtop.ltn#branch l.xtop.lifp#branch l.xtop.lifn#branch
 rusage traniter tranpoints
+echo "sweep_only = $&sweep_only"
 shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 

@@ -67,6 +67,32 @@ Sides of 11, 12, 12.5, 13.5 and 17 um gave S11 of -6.92, -7.45, -7.63,
 -7.79 and -6.70 dB with noise figures of 3.28, 3.46, 3.57, 3.83 and 5.20 dB,
 so 13 um keeps the most of both.
 
+2.5 Switch fingers cost run time
+-------------------------------
+
+Magic writes every gate finger as a device of its own, so the bank's switches
+and the LNA's mute were 114 PSP devices in each wake run of the drawn core. The
+bank's switches are now drawn with 15 and 20 um fingers (2, 3, 6 and 12
+fingers) and the mute with 12 fingers of 10 um, which leaves 35 devices at the
+same widths and lengths.
+
+The first redrawn mute had Metal2 over the whole of each stripe, and the straps
+of neighbouring stripes added 28 fF across the port (12.6 to 40.7 fF
+extracted), which took S11 at ss_hot to -6.77 dB (lna configuration). The
+bank's straps had tripled the MSB's switch-node capacitance in the same way
+(28.9 to 83.2 fF). Each strap now covers only its own spine's half of the
+stripe, which gives 14.4 fF across the port and 28.7 fF for the MSB.
+
+With the final layout the tank resonance moves by at most 0.16 % over the 16
+codes at tt and ss_hot, S11 is -7.68 dB at ss_hot, and bank_recovery gives 6.86
+to 9.13 ns over the four corners (lna and bank benches, extracted core). The
+first 60 ns of the tt wake deck took 62.3 CPU-s against 85.7 CPU-s for the old
+core, both run side by side. The poly of the longer fingers adds at most 34 ohm
+a bit at the gate, which sits at the differential signal's virtual ground. By
+hand estimate the longer stripes add about 0.6 ohm of metal to the MSB's 3 ohm,
+about 0.1 dB of gain at codes 8 to 15, which the capacitance-only extraction
+does not show.
+
 3. Mixer
 ========
 
@@ -570,3 +596,69 @@ their limits there. The bias start-up takes 40.1 ns at ss, -20 C and the high
 supply. At ff with slow passives the stability bench's operating point and
 the detector bench's transient stopped (time step too small at a stack's foot
 switch). These stay open on the pending list as crossings.
+
+6.14 Time step, integration method and solver of the wake run
+--------------------------------------------------------------
+
+The gain read by the wake bench depends on its time step. Scratch runs of the
+first 59.4 ns of the tt wake deck (extracted core, code 0 with the tone on from
+about 45 ns) gave the figures below, read as the RMS differential tank and IF
+voltages over 50 to 59 ns (one run each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Method and step limit
+     - Time points
+     - Iterations
+     - Tank (mV)
+     - IF (mV)
+   * - gear, 1.25 ps
+     - 47,605
+     - 138,292
+     - 47.96
+     - 116.46
+   * - gear, 2.5 ps
+     - 24,085
+     - 76,560
+     - 48.37
+     - 117.33
+   * - gear, 5 ps (the bench)
+     - 12,102
+     - 40,073
+     - 49.99
+     - 120.69
+   * - trap, 6.5 ps
+     - 9,232
+     - 30,938
+     - 48.67
+     - 118.24
+   * - trap, 8 ps
+     - 7,622
+     - 26,095
+     - 49.12
+     - 119.34
+   * - trap, 10 ps
+     - 7,013
+     - 24,273
+     - 49.76
+     - 120.78
+
+The gear results converge as the square of the step, so the bench's 5 ps step
+reads the tank about 0.38 dB and the IF about 0.31 dB above the converged
+value. Every gain figure of the wake bench carries that bias, which the gain
+margin covers. A 2.5 ps step would bring it under 0.1 dB at twice the cost of
+every wake run. The trapezoidal method is more accurate for a given number of
+points, but at a 5 ps limit it stopped with a time step too small at the saturated
+foot switch of the cascode stack, so it is not safe for the wake runs of CI.
+
+KLU in place of the default sparse solver left every figure unchanged and
+took 8 % less CPU time in two runs made side by side. vntol 1e-5 and abstol
+1e-10 cut the iterations by 5 % and moved the amplitudes in the fifth digit.
+The wake bench now uses both. Runs made side by side with parts of the deck
+replaced show where the time goes. The schematic bank and LNA (5 MOS in
+place of 114 fingers) took 35 % less CPU time, the detector left out 26 % less,
+and the 36 rppd units of the servos written as ideal resistors made no
+difference. Each PSP transistor costs about 1.7 CPU-s in a wake run, and the
+run holds about 300, so the goal of 170 CPU-s would need about 100.

@@ -36,7 +36,7 @@ Xcaln  bn    caln  cap_cmim  w=3.4u  l=3.4u
 * signal at the tank down by 25 to 29 dB and the tone by 8 to 9 dB over the
 * corners. The gate is fed through 5 kohm, so its edge kicks the pads over
 * about 1 ns instead of 0.1 ns.
-Xmute  inp   mgate inn   gnd  sg13_lv_nmos  w=120u  l=0.13u  ng=24  as=25.8p  ad=22.8p  ps=30u  pd=9.12u
+Xmute  inp   mgate inn   gnd  sg13_lv_nmos  w=120u  l=0.13u  ng=12  as=25.8p  ad=22.8p  ps=25.16u  pd=4.56u  $ about 6 ohm across the port
 Xrmg   mute  mgate gnd   rppd  w=0.5u  l=9.6u
 
 * ---- cascode base bypass -----------------------------------------------------

@@ -2,43 +2,54 @@
 # bank.py  Four-bit differential MIM capacitor bank of the tank
 # ==============================================================================
 
+import math
+
 from core import db, um
 
 # ---- device sizes (ip/bank.spice) --------------------------------------------
 # bit: (cap side, switch w, switch ng, rppd w, rppd l)
 BITS = [
-    ("6.76u",  "30u",  6,  "0.5u", "26.5u"),
-    ("9.56u",  "60u",  12, "0.5u", "13.2u"),
-    ("13.52u", "120u", 24, "1u",   "12.95u"),
-    ("19.11u", "240u", 48, "1u",   "6.35u"),
+    ("6.76u",  "30u",  2,  "0.5u", "26.5u"),
+    ("9.56u",  "60u",  3,  "0.5u", "13.2u"),
+    ("13.52u", "120u", 6,  "1u",   "12.95u"),
+    ("19.11u", "240u", 12, "1u",   "6.35u"),
 ]
 FIXED_CAP   = "12.6u"
 SWITCH_L    = "0.13u"
 
 # ---- kit nmos geometry at l = 0.13u (um) --------------------------------------
-FINGER      = 5.0      # finger width, drawn across the axis
+FINGER      = 20.0     # widest finger, drawn across the axis
 PITCH       = 0.51     # gate pitch
 STRIPE      = 0.15     # first source/drain stripe centre
 GATE        = 0.405    # first gate centre
 VIA_PITCH   = 0.41     # via_stack rows
 
 # ---- floorplan (um, right half; the left half is its mirror) -----------------
-SPINE_IN    = 2.55     # switch-node spines, clear of the diffusion
-SPINE_OUT   = 3.45
-TIE_X       = 3.5      # inner substrate tie lane
+EDGE        = FINGER / 2
+SPINE_IN    = EDGE + 0.05  # switch-node spines, clear of the diffusion
+SPINE_OUT   = EDGE + 0.95
+TIE_X       = EDGE + 1.0   # inner substrate tie lane
 TIE_W       = 1.0
-RES_X       = 5.3      # rppd lane
-STACK_OUT   = 8.0      # outer edge of the switch-node via stack
-CAP_IN      = 8.5      # inner edge of the capacitor column (Metal5)
+RES_X       = EDGE + 2.8   # rppd lane
+STACK_OUT   = EDGE + 5.5   # outer edge of the switch-node via stack
+CAP_IN      = EDGE + 6.0   # inner edge of the capacitor column (Metal5)
+STRAP_W     = 0.3          # Metal2 over the spine's half of each stripe
+STRAP_START = 0.35
 SLOT_GAP    = 1.5
 RING_GAP    = 1.0
 EXIT_WIDTH  = [1.0, 1.5, 3.0, 6.0]
 STACK_COLS  = [2, 2, 3, 4]
 TOP_PITCH   = 2.0      # TopVia2 stacks, pads overlapping
+TIE_PITCH   = 0.34     # ptap1 contact pitch
 
 
 def value(text):
     return float(text.rstrip("u"))
+
+
+def tie_length(length):
+    """Round a tie's length up so that its end contacts clear those of the tie it abuts."""
+    return 0.5 + TIE_PITCH * math.ceil((length - 0.5) / TIE_PITCH)
 
 
 def bbox(cell, drawing, layer):
@@ -96,9 +107,10 @@ class Bank:
 
         # switch across the axis
         start = middle - device_height / 2
-        self.place(switch, FINGER / 2, start, rotation=1)
-        self.gate(index, fingers, start, device_height)
-        self.straps(fingers, start, device_height)
+        half = value(width) / fingers / 2
+        self.place(switch, half, start, rotation=1)
+        self.gate(index, fingers, half, start, device_height)
+        self.straps(fingers, half, start, device_height)
 
         # switch-node exits
         self.rects("Metal2", SPINE_IN, middle - exit_width / 2, STACK_OUT, middle + exit_width / 2)
@@ -127,23 +139,26 @@ class Bank:
 
         return bottom + height
 
-    def gate(self, index, fingers, start, device_height):
+    def gate(self, index, fingers, half, start, device_height):
+        """Each finger is contacted at both ends, which quarters its poly resistance."""
         contact = self.drawing.via_stack("GatPoly", "Metal1", 1, 1)
         for finger in range(fingers):
-            self.pair(contact, 2.85, start + GATE + PITCH * finger)
-        self.rects("GatPoly", 2.6, start + 0.255, 3.0, start + device_height - 0.255)
-        self.rects("Metal1", 2.72, start - 0.75, 2.98, start + device_height - 0.25)
-        self.rect("Metal1", -2.98, start - 0.75, 2.98, start - 0.45)
+            self.pair(contact, half + 0.35, start + GATE + PITCH * finger)
+        self.rects("GatPoly", half + 0.1, start + 0.255, half + 0.5, start + device_height - 0.255)
+        self.rects("Metal1", half + 0.22, start - 0.75, half + 0.48, start + device_height - 0.25)
+        self.rect("Metal1", -half - 0.48, start - 0.75, half + 0.48, start - 0.45)
         self.drawing.label(self.top, "Metal1", f"b{index}", 0, start - 0.6)
 
-    def straps(self, fingers, start, device_height):
+    def straps(self, fingers, half, start, device_height):
         """Odd stripes (drain, sa) to the left spine, even (source, sb) to the right."""
-        via = self.drawing.via_stack("Metal1", "Metal2", 5, 1)
+        reach = (STRAP_START, half - 0.3)
+        columns = int((reach[1] - reach[0] - 0.19) // VIA_PITCH) + 1
+        via = self.drawing.via_stack("Metal1", "Metal2", columns, 1)
         for stripe in range(fingers + 1):
             side = -1 if stripe % 2 else 1
             y = start + STRIPE + PITCH * stripe
-            self.place(via, side * 1.315, y)
-            self.rect("Metal2", side * 0.35, y - 0.1, side * SPINE_IN, y + 0.1)
+            self.place(via, side * sum(reach) / 2, y)
+            self.rect("Metal2", side * STRAP_START, y - STRAP_W / 2, side * SPINE_IN, y + STRAP_W / 2)
 
         # Each strap stays over its own stripe and the spines sit beyond the
         # diffusion, to keep the coupling between sa and sb low.
@@ -191,7 +206,7 @@ class Bank:
 
         # substrate ties
         outer = max(CAP_IN + value(entry[0]) + 1.2 for entry in BITS) + RING_GAP
-        ceiling = fixed_top + RING_GAP
+        ceiling = 1.0 + tie_length(fixed_top + RING_GAP - 1.0)
         self.ring(outer, ceiling)
         lane = self.drawing.device("ptap1", w=f"{TIE_W}u", l=f"{stack_top - 1.0:.2f}u")
         self.pair(lane, TIE_X, 1.0)

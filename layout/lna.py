@@ -14,7 +14,7 @@ FEED_W          = 1.0        # Xrbp Xrbn, um
 FEED_L          = 5.6
 MUTE_W          = 120.0      # Xmute, um
 MUTE_L          = 0.13
-MUTE_NG         = 24
+MUTE_NG         = 12
 GATE_FEED_W     = 0.5        # Xrmg, um
 GATE_FEED_L     = 9.6
 
@@ -22,16 +22,18 @@ GATE_FEED_L     = 9.6
 Q_CENTER_X      = -10.0      # emitter row centre of Q1p and Q2p
 Q1_Y            = 0.0
 Q2_Y            = 7.45
-BLOCK_RIGHT     = -6.0       # Xblkp bottom plate, inner and top edges
+BLOCK_RIGHT     = -8.5       # Xblkp bottom plate, inner and top edges
 BLOCK_TOP       = -9.8
 EMITTER_RIGHT   = -17.4      # Xinep bottom plate, inner and lower edges
 EMITTER_BOTTOM  = -2.0
 CAL_X           = -17.0      # Xcalp MIM, lower left corner
 CAL_Y           = -8.5
 FEED_X          = -2.5       # Xrbp centre
+BASE_X          = -10.5      # base strap down to the DC block, inside its top plate
 BYPASS_BOTTOM   = 13.9       # Xbyp bottom plate, lower edge
 MUTE_TOP        = -8.5
-MUTE_BUS        = (3.6, 4.2)
+MUTE_BUS        = (1.1, 1.7) # beyond the finger ends
+MUTE_TIE        = 3.1
 PAD_VIA_Y       = -6.0
 RING            = 2.0
 RING_GAP        = 1.0
@@ -52,6 +54,8 @@ SMALL_INSET     = 0.44       # top plate inset of the calibration cap
 FINGER_PITCH    = 0.51       # nmos, l = 0.13 um
 GATE_OVERHANG   = 0.18
 CONTACT_END     = 0.28       # rppd head, body end to contact centre
+VIA_PITCH       = 0.41
+STRAP_W         = 0.3        # Metal2 strap over a stripe
 
 
 def microns(value):
@@ -143,9 +147,9 @@ def draw(drawing):
     # ---- base node -------------------------------------------------------------
     base_via_y = Q1_Y - 2.4
     block_plate_top = BLOCK_TOP - PLATE_MARGIN - TOP_INSET
-    half.place(m1_tm1, Q_CENTER_X, base_via_y)
-    half.rect("Metal1", Q_CENTER_X - 0.35, base_via_y, Q_CENTER_X + 0.35, Q1_Y + BASE[1])
-    half.rect("TopMetal1", Q_CENTER_X - 0.82, block_plate_top - 1.0, Q_CENTER_X + 0.82, base_via_y)
+    half.place(m1_tm1, BASE_X, base_via_y)
+    half.rect("Metal1", BASE_X - 0.35, base_via_y, BASE_X + 0.35, Q1_Y + BASE[1])
+    half.rect("TopMetal1", BASE_X - 0.82, block_plate_top - 1.0, BASE_X + 0.82, base_via_y)
 
     half.place(cal, CAL_X, CAL_Y)
     half.rect("TopMetal1", CAL_X + SMALL_INSET, CAL_Y + SMALL_INSET, Q_CENTER_X,
@@ -168,17 +172,28 @@ def draw(drawing):
     # One device across the axis, fingers horizontal. Its stripes alternate
     # between the pads, so inn takes one stripe more than inp.
     finger_w = MUTE_W / MUTE_NG
+    bus = (finger_w / 2 + MUTE_BUS[0], finger_w / 2 + MUTE_BUS[1])
     mute_bottom = MUTE_TOP - (MUTE_NG * FINGER_PITCH + 0.3)
     drawing.place(top, mute, finger_w / 2, mute_bottom, rotation=1)
+
+    # Each stripe gets Metal2 over its bus's half only. Over the whole stripe,
+    # the straps of neighbouring stripes added 28 fF across the port.
+    reach = (0.35, finger_w / 2 - 0.3)
+    columns = int((reach[1] - reach[0] - 0.19) // VIA_PITCH) + 1
+    stripe_vias = drawing.via_stack("Metal1", "Metal2", columns=columns, rows=1)
     for index in range(MUTE_NG + 1):
         stripe_y = mute_bottom + 0.07 + FINGER_PITCH * index
         side = -1 if index % 2 else 1
-        rect("Metal1", side * finger_w / 2, stripe_y, side * MUTE_BUS[0], stripe_y + 0.16)
-    half.rect("Metal1", -MUTE_BUS[1], mute_bottom, -MUTE_BUS[0], MUTE_TOP)
+        rect("Metal1", side * finger_w / 2, stripe_y, side * bus[0], stripe_y + 0.16)
+        drawing.place(top, stripe_vias, side * sum(reach) / 2, stripe_y + 0.08)
+        rect("Metal2", side * reach[0], stripe_y + 0.08 - STRAP_W / 2,
+             side * bus[1], stripe_y + 0.08 + STRAP_W / 2)
+    half.rect("Metal1", -bus[1], mute_bottom, -bus[0], MUTE_TOP)
+    half.rect("Metal2", -bus[1], mute_bottom, -bus[0], MUTE_TOP)
 
     mute_via_y = MUTE_TOP - 1.5
-    half.place(m1_m5, -sum(MUTE_BUS) / 2, mute_via_y)
-    half.rect("Metal5", BLOCK_RIGHT - 0.2, mute_via_y - 0.4, -MUTE_BUS[0] + 0.1, mute_via_y + 0.4)
+    half.place(m1_m5, -sum(bus) / 2, mute_via_y)
+    half.rect("Metal5", BLOCK_RIGHT - 0.2, mute_via_y - 0.4, -bus[0] + 0.1, mute_via_y + 0.4)
 
     # gate straps and feed
     strap = (finger_w / 2 + GATE_OVERHANG, finger_w / 2 + GATE_OVERHANG + 0.3)
@@ -195,7 +210,7 @@ def draw(drawing):
     drawing.label(top, "Metal1", "mute", 0, gate_feed_y - CONTACT_END)
 
     # ---- substrate ties and gnd -------------------------------------------------
-    left = emitter_x - PLATE_MARGIN - RING_GAP - RING
+    left = min(emitter_x, block_x) - PLATE_MARGIN - RING_GAP - RING
     bottom = block_y - PLATE_MARGIN - RING_GAP - RING
     upper = bypass_top + RING_GAP
     half.rect("Metal1", left, bottom, left + RING, upper + RING)
@@ -210,8 +225,9 @@ def draw(drawing):
 
     # ties beside the mute switch
     mute_tie = drawing.device("ptap1", w="1u", l=microns(MUTE_TOP - mute_bottom))
-    half.place(mute_tie, -5.6, mute_bottom)
-    half.rect("Metal1", -5.52, bottom + 1.0, -4.68, mute_bottom + 0.5)
+    tie_x = -(finger_w / 2 + MUTE_TIE)
+    half.place(mute_tie, tie_x - 1.0, mute_bottom)
+    half.rect("Metal1", tie_x - 0.92, bottom + 1.0, tie_x - 0.08, mute_bottom + 0.5)
 
     # bypass bottom plate to the ring
     rect("Metal5", bypass_x + 2.0, bypass_top - 0.2, -bypass_x - 2.0, upper + 0.8)

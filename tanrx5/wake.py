@@ -145,6 +145,20 @@ def measure(time, wave, report=print, detail=False):
     return {"code": chosen, "gain_db": gain_db, "settle_ns": settle * 1e9, "cal_loss_db": loss}
 
 
+def measure_sweep(time, wave, report=print):
+    """Figures of a run that starts the forced sweep before the search ends."""
+    threshold = logic_level(wave["en"])
+    t_force = waves.crossing(time, wave["force"], threshold)
+    amplitudes = forced_sweep(time, wave, t_force, threshold)
+    missing = sorted(set(range(16)) - set(amplitudes))
+    if missing:
+        raise waves.WaveError(f"the forced sweep lacks codes {missing}")
+    best = selection.best_code(amplitudes)
+    report(f"best_code = {best}")
+    report(f"sweep_peak_mv = {amplitudes[best] * 1e3:.2f}")
+    return {"best_code": best}
+
+
 def log_figure(log, pattern, what):
     found = re.findall(pattern, log.read_text(errors="replace")) if log.is_file() else []
     if not found:
@@ -162,13 +176,21 @@ def iterations(log):
     return log_figure(log, r"(?m)^Transient iterations\s*=\s*([0-9]+)\s*$", "transient iteration count")
 
 
+def sweep_only(log):
+    # The deck echoes its sweep_only parameter; a run without it is not read.
+    return log_figure(log, r"(?m)^sweep_only\s*=\s*([0-9.eE+-]+)\s*$", "sweep_only parameter") > 0.5
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0] if argv and not argv[0].startswith("-") else os.environ.get("SIGNOFF_DIR", "."))
     detail = "--detail" in argv
     try:
         time, wave = waves.read_wrdata(folder / "wake.txt", VECTORS)
-        measure(time, wave, detail=detail)
+        if sweep_only(folder / "run.log"):
+            measure_sweep(time, wave)
+        else:
+            measure(time, wave, detail=detail)
         print(f"cpu_s = {cpu_seconds(folder / 'run.log'):.1f}")
         print(f"tran_iterations = {iterations(folder / 'run.log'):.0f}")
     except (waves.WaveError, ValueError) as error:

@@ -93,7 +93,8 @@ def test_short_sweep_fails():
 def test_main_reads_the_run_folder(tmp_path, capsys):
     time, wave = synthetic.make(chosen=9)
     synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Transient iterations = 2015\nTransient timepoints = 1000\nngspice cpu seconds: 12.5\n")
+    (tmp_path / "run.log").write_text("Transient iterations = 2015\nTransient timepoints = 1000\n"
+                                      "sweep_only = 0\nngspice cpu seconds: 12.5\n")
     assert wake.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "code = 9" in printed
@@ -104,7 +105,7 @@ def test_main_reads_the_run_folder(tmp_path, capsys):
 def test_main_fails_without_the_iteration_count(tmp_path, capsys):
     time, wave = synthetic.make(chosen=9)
     synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Transient timepoints = 1000\nngspice cpu seconds: 12.5\n")
+    (tmp_path / "run.log").write_text("Transient timepoints = 1000\nsweep_only = 0\nngspice cpu seconds: 12.5\n")
     assert wake.main([str(tmp_path)]) == 1
     assert "iteration" in capsys.readouterr().out
 
@@ -150,3 +151,34 @@ def test_last_forced_code_is_read_up_to_the_end_of_the_run():
     keep = time < synthetic.T_FORCE + 15 * synthetic.T_CODE + 5.2e-9
     found = figures(time[keep], {name: value[keep] for name, value in wave.items()})
     assert found["best_code"] == 5
+
+
+def test_main_fails_without_the_sweep_mode(tmp_path, capsys):
+    time, wave = synthetic.make(chosen=9)
+    synthetic.write(tmp_path / "wake.txt", time, wave)
+    (tmp_path / "run.log").write_text("Transient iterations = 2015\nngspice cpu seconds: 12.5\n")
+    assert wake.main([str(tmp_path)]) == 1
+    assert "sweep_only" in capsys.readouterr().out
+
+
+def test_sweep_run_reads_the_forced_codes_while_the_search_runs(tmp_path, capsys):
+    # The sweep starts while busy is still high, so there is no gain window.
+    sweep = {code: 0.1 - 0.004 * abs(code - 11) for code in range(16)}
+    time, wave = synthetic.make(chosen=3, sweep=sweep)
+    wave["busy"] = synthetic.step(time, 30e-9)
+    synthetic.write(tmp_path / "wake.txt", time, wave)
+    (tmp_path / "run.log").write_text("Transient iterations = 2015\nsweep_only = 1\nngspice cpu seconds: 12.5\n")
+    assert wake.main([str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "best_code = 11" in printed
+    assert "sweep_peak_mv = 100.00" in printed
+    assert "gain_db" not in printed
+    assert "tran_iterations = 2015" in printed
+
+
+def test_normal_run_with_the_search_still_busy_fails(tmp_path, capsys):
+    time, wave = synthetic.make(chosen=3)
+    wave["busy"] = synthetic.step(time, 30e-9)
+    synthetic.write(tmp_path / "wake.txt", time, wave)
+    (tmp_path / "run.log").write_text("Transient iterations = 2015\nsweep_only = 0\nngspice cpu seconds: 12.5\n")
+    assert wake.main([str(tmp_path)]) == 1
