@@ -50,8 +50,9 @@ build/logic/cal_logic_gates.spice: build/logic/cal_search.json flow/spice_netlis
 # signoff sim exits non-zero while any row of the run is missed. The figures
 # are read from the run folder, and the extractor fails on a missing run.
 # The wake rows ask for other conditions too (en dropped, a beating signal, a
-# late en, 85 C); setting every one of them leaves the single typical run.
-TYPICAL = --at en_drop=0 --at rf_beat=0 --at rf_phase=180 --at en_late=0 --at temp=27
+# late en, 85 C, the sweep alone); setting every one of them leaves the single
+# typical run.
+TYPICAL = --at en_drop=0 --at rf_beat=0 --at rf_phase=180 --at en_late=0 --at sweep_only=0 --at temp=27
 
 typ: all
 	signoff sim $(CONFIG) wake --corner tt --samples 0 --at shift=0 $(TYPICAL) --out build/signoff/tanrx5.sim.wake || true

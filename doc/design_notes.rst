@@ -254,6 +254,55 @@ bench's operating point failed at tt and 85 C. A minimum-size NMOS on each
 fold node, gated by enb, defines them. The pdn bench then gives 5.46 uA at tt
 and 7.12 uA at ff_cold, both at 85 C (schematic).
 
+4.9 Servo offset set by the fold sinks
+--------------------------------------
+
+The stage currents scattered by 7 to 8 % sigma over mismatch samples 1 to 8
+(startup bench, schematic bias cell): 2.38 to 2.91 mA in the LNA and 2.18 to
+2.72 mA in the mixer at tt. Operating-point runs with the mismatch of one
+device group switched off at a time showed that the fold sinks xnfa and xnfb
+set most of it (6 to 8 %), since their gm of 0.61 mS stands against the input
+pair's 0.29 mS, while the output mirror, the input pair and the reference copy
+each add 1 to 2 %. The startup bench read one side of each pair, and now reads
+the mean of both, as the wake bench does.
+
+1. Sinks of W=16u L=4u, a sense drop doubled to 0.1 V and a reference of two
+   core units cut the spread to about 2 %, but the larger sink gates held the
+   fold bias low after the release, and start-up took 37 to 44 ns at tt and
+   46 to 53 ns at ss_hot. It also took 50 mV from the LNA's and V-I pair's
+   VCE. Not kept.
+2. A 4.2 kohm rppd under each sink and under the bias diode xnbn drops 0.25 V
+   and cuts the sinks' gm by about 3.5 with no gate capacitance added. ncas
+   was raised to about 0.93 V (xnbc 1u/5u) to keep the sinks saturated, and
+   its feed doubled to 20 uA, because at 10 uA it lagged the release at
+   ss_cold and stretched start-up to 43.8 ns on sample 3. Over samples 1 to 8
+   the LNA current spans 2.47 to 2.68 mA at tt and 2.53 to 2.76 mA at ff_cold
+   (sigma 2.8 and 3.0 %), the mixer current 2.47 to 2.63 and 2.52 to 2.70 mA,
+   and start-up stays within 36.3 ns at every corner on samples 1 to 3. The
+   servo's gain at 1 kHz fell from 25 to 15 dB at ss_hot, where the cascode
+   xnca keeps only 0.11 V of VDS, and the phase margins stay at 59 deg or more.
+   Kept.
+
+4.10 VCE window of the cascode and quad stacks
+----------------------------------------------
+
+The largest VCE of the signal path reached 1.634 V at ff, 85 C and 2.625 V
+(the cascode, sweep-only wake run), and the smallest 0.644 V at ss_cold with
+the resonance 10 % low. vcas and vlo came from VBE multipliers of 2 VBE +
+0.35 V with a low output impedance, which hardly followed vcc and fell by
+about 1.9 mV/K while the collectors stay near vcc, so the DC VCE spread by
+0.32 V (cascode) and 0.34 V (quad) over the corners. Each multiplier now hangs
+from vcas or vlo through a series resistor (3.3 and 4.2 kohm under the 3.6
+kohm top resistor), so vcas follows 0.48 and vlo 0.54 of a vcc step and the
+stack current grows as the VBEs fall when hot. The diode under each
+multiplier was removed and the multipliers set to 2 VBE and 1.7 VBE. The DC
+spread is now 0.10 and 0.09 V (startup bench), and the sweep-only wake runs
+give 1.442 V at ff, 85 C, 0.733 V at ss_cold, shift -10, and 0.811 V at
+ss_hot, shift -10. A whole wake run at ff_cold, shift -10, sample 1 gave
+1.541 V and 0.820 V with 0.019 dB of calibration loss. Gain, noise figure and
+S11 moved by less than 0.003 dB (lna bench), and power-down and start-up are
+unchanged (scratch runs, extracted core, schematic bias cell).
+
 5. Detector
 ===========
 
@@ -300,6 +349,54 @@ The comparator output is high when hold A has the larger amplitude, which is
 the lower voltage. The first detector bench counted the wrong decision as a
 pass. The bench now checks all four cases (new sample on A or B, larger or
 smaller) against the logic's own reading of cmp and sel.
+
+5.7 Comparator offset above its budget
+-------------------------------------
+
+The detector_mismatch bench (30 samples, schematic detector and bias cell on
+the extracted core) gave a sigma of 4.31 mV at ss_hot and 4.33 mV at ff_cold
+for the input-referred offset of the sampling switches and comparator, against
+the 3 mV of the detector's error budget. The worst sample, seed 12 at both
+corners, read 10.4 and 12.5 mV (0.33 and 0.36 dB), inside the 18 mV limit.
+Almost all of it is the comparator's threshold, since the held offset of the
+switches has a sigma of 0.4 to 0.6 mV. At seed 12 and ss_hot, the regeneration
+devices Xsa_pa, Xsa_pb, Xsa_na and Xsa_nb set to their nominal values took the
+offset from -10.4 to -2.6 mV, while the followers, sinks and input pair set
+the same way took it only to -9.2 mV. The 0.2 um2 NMOS pair has about 8.7 mV
+of threshold sigma a device, and the budget had counted only the followers and
+the input pair. These figures are of the netlist before the switch fingers
+were widened. ngspice draws in netlist order, and the bias cell and the bank
+come ahead of the detector, so every change there draws other samples; on
+the widened fingers the same bench gave 5.91 mV of sigma at ss_hot with the
+worst sample at 10.1 mV.
+
+One attempt was made. Regeneration pairs of 0.8 um2, the input pair doubled
+to 7.2 um2 and the tail to 8 um took the sigma from 5.91 to 4.37 mV on the
+same draws at ss_hot, with all four decisions of the detector bench correct
+at every corner. It raised the kickback of a strobe to 6.0 mV at ss_hot and
+7.5 mV at ss_cold, and the ff_cold and wake runs it needed did not fit, so it
+was not kept. Longer regeneration devices missed the bench's 1.4 ns strobe.
+Each strobe lifts the follower outputs by about 190 mV through the input
+pair's gate capacitance, which turns the followers off and slows decisions
+near the threshold, so the next step is to keep that kick off the followers.
+
+5.8 A bench with measures and a control block ran twice
+-------------------------------------------------------
+
+Under ngspice -b, a deck with dot-measures and a control section that calls
+run repeats the transient. The first detector_mismatch deck took 204 s instead
+of about 100 s, and its second set of measures printed "failed". The measures
+now sit in the control section.
+
+5.9 Strobes pull the held samples down
+--------------------------------------
+
+Over five strobes of the detector_mismatch bench, both held samples fell by 18
+to 27 mV at ss_hot and by about 13 mV at ff_cold, against 0.2 mV with the
+clock held high, which is about 4.7 mV a strobe at ss_hot against the 2 mV of
+kickback in the budget. In the search the held best sample sees one strobe per
+code and the fresh sample none, which favours the earlier code. This was
+measured with the bench's 1.5 ns strobes, not over the search's 5 ns strobe.
 
 6. Whole front end
 ==================
@@ -449,7 +546,13 @@ tt, ss_hot and ss_cold shows the operating point reached by dynamic gmin
 stepping and no transient fallback. At ff_cold gmin and source stepping still
 fail and the transient fallback finishes (sign-off run of this revision), and
 .nodeset hints on the core and servo nodes made the fallback itself fail, so
-they were taken out. The case stays open.
+they were taken out. Newton's method stalled on the header's reltol of 1e-4.
+With reltol 1e-3 in the bench, as in the wake bench, dynamic gmin stepping
+converges at all four corners and at the crossing of fast transistors with
+slow passives, where the bench had stopped before. vbl moved by 0.7 mV
+against the fallback's point, and the phase margins at ff_cold read 63.14,
+58.73 and 64.69 deg against 63.14, 58.66 and 64.63 deg (stability bench,
+scratch runs).
 
 6.11 Wake run cost with the drawn core
 --------------------------------------
@@ -660,5 +763,72 @@ The wake bench now uses both. Runs made side by side with parts of the deck
 replaced show where the time goes. The schematic bank and LNA (5 MOS in
 place of 114 fingers) took 35 % less CPU time, the detector left out 26 % less,
 and the 36 rppd units of the servos written as ideal resistors made no
-difference. Each PSP transistor costs about 1.7 CPU-s in a wake run, and the
-run holds about 300, so the goal of 170 CPU-s would need about 100.
+difference. Each PSP transistor costs about 1.7 CPU-s in a wake run. The run
+held about 300 before the switch fingers were widened (2.5) and holds 226 now,
+so the goal of 170 CPU-s would need about 100. A whole tt wake run on the
+widened fingers took 456.5 CPU-s and 347,030 iterations with gain_db = 20.882,
+against 689.5 CPU-s, 361,053 iterations and 20.872 dB before (scratch runs of
+the wake bench, extracted core, under different loads).
+
+6.15 A wake run for the hot VCE row alone
+-----------------------------------------
+
+The vce_max_hot row took a whole wake run at ff, 85 C, and it was the 33rd
+wake run of CI, which left one run alone in a fifth round of eight. The wake
+bench's sweep_only parameter now starts the forced sweep 60 ns after en,
+while the search still runs, so every code is visited with the tone on and the
+mute shorting the port, as at the end of a normal run, and the run stops at
+169 ns. At ff, 85 C the sweep-only run gave 1.635 V (cascode) against 1.640 V in
+the whole run of the last CI, in 205 CPU-s (scratch run, extracted core, before
+the switch fingers were widened). It prints only the VCE figures, the best
+forced code and its tank amplitude, so no calibration row reads it.
+
+6.16 Wake runs at the detector's worst sample
+---------------------------------------------
+
+signoff draws samples 1 to N of a row and cannot run one chosen seed, so make
+worst-sample takes the worst seed of the 30-sample detector_mismatch run at
+each corner and runs the wake deck at that seed with the kit's mismatch
+sections, at both shifts. ngspice draws in netlist order, so every change to
+a cell ahead of the detector draws other samples and the target must be run
+again. On this revision the worst seed was 14 at ss_hot (16.23 mV) and 21 at
+ff_cold (16.98 mV). The drawn delvto of the detector's follower xfol_a read
+5.0139643096e-04 (seed 14) and -1.289749474e-03 (seed 21) in the mismatch
+deck and in both wake decks of its corner, so the detector drew the same
+values in both. The wake runs gave the figures below (one run of the target's
+script with four runs at a time, extracted core, schematic bias cell and
+detector).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 22 22 22
+
+   * - Corner and seed
+     - Shift (%)
+     - Code and best code
+     - cal_loss (dB)
+     - Gain (dB)
+   * - ss_hot, 14
+     - -10
+     - 0 and 0
+     - 0.000
+     - 20.48
+   * - ss_hot, 14
+     - +10
+     - 8 and 8
+     - 0.000
+     - 17.50
+   * - ff_cold, 21
+     - -10
+     - 3 and 3
+     - 0.000
+     - 24.09
+   * - ff_cold, 21
+     - +10
+     - 13 and 13
+     - 0.000
+     - 21.58
+
+An earlier run on the netlist before the switch fingers were widened found
+seed 12 worst at both corners (10.4 and 12.5 mV) and gave 0.000, 0.245, 0.024
+and 0.074 dB in the same order.

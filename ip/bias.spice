@@ -70,9 +70,10 @@ xprm  vbm     intm    vddl  vddl  sg13_lv_pmos w=160u l=0.3u  ng=32 as=28.1p  ad
 xsvl  lsen    intl    rgl   hold  holdb enb   gate  nbias ncas  vddl  gnd  bias_servo
 xsvm  msen    intm    rgm   hold  holdb enb   gate  nbias ncas  vddl  gnd  bias_servo
 xpbn  nbias   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.44p  ad=5.44p  ps=34.7u pd=34.7u  $ 60 uA, charges the fold gates within the hold
-xnbn  nbias   nbias   gnd   gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u  $ a fold sink's size
-xpbc  ncas    gate    vddl  vddl  sg13_lv_pmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  $ 10 uA
-xnbc  ncas    ncas    gnd   gnd   sg13_lv_nmos w=1u   l=6u    ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ about 0.65 V
+xnbn  nbias   nbias   nsrc  gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u  $ a fold sink's size
+xrbn  nsrc    gnd     gnd   rppd  w=3u   l=48u                                                          $ a fold sink's degeneration
+xpbc  ncas    gate    vddl  vddl  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.04p  ad=2.04p  ps=12.7u pd=12.7u  $ 20 uA
+xnbc  ncas    ncas    gnd   gnd   sg13_lv_nmos w=1u   l=5u    ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ about 0.9 V
 
 * ---- stage current sense ------------------------------------------------------
 * The two emitter coils of each pair meet at lsen or msen, which the differential
@@ -117,22 +118,25 @@ xrm4  rm3     basem   gnd   rppd  w=1u l=7.5u
 xqid  idet    mirror  gnd   gnd   npn13G2 Nx=5                                                            $ 100 uA
 
 * ---- cascode stack -------------------------------------------------------------
-* VBE multiplier of 1.4 on a diode: 2 VBE + 0.35 V with a low output impedance
-xrtc  vcc     vcas    gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, about 0.13 mA
-xqmc  vcas    mulc    footc gnd   npn13G2 Nx=1
-xrac  vcas    mulc    gnd   rppd  w=0.5u l=30.9u                                                        $ 16 kohm
-xrbc  mulc    footc   gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
-xqdc  footc   footc   swc   gnd   npn13G2 Nx=1
+* Each multiplier hangs from vcas or vlo through a series resistor, so both nodes
+* follow about half of any vcc step, and the stack current grows as the VBEs fall
+* when hot. The cascode's and quad's emitters then track their collectors, which
+* holds both VCEs within about 0.1 V over supply and temperature.
+xrtc  vcc     vcas    gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, top of the divider
+xrsc  vcas    topc    gnd   rppd  w=1u   l=12.7u                                                        $ 3.3 kohm, vcas follows 0.48 of vcc
+xqmc  topc    mulc    swc   gnd   npn13G2 Nx=1
+xrac  topc    mulc    gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm, two VBE
+xrbc  mulc    swc     gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
 xqfc  swc     basec   gnd   gnd   npn13G2 Nx=1                                                            $ foot switch
 xrfc  enable  basec   gnd   rppd  w=0.5u l=67.8u                                                        $ 35 kohm, forced beta near 20
 xcbc  vcas    gnd     cap_cmim w=26u l=26u                                                               $ 1 pF bypass
 
 * ---- quad stack ----------------------------------------------------------------
-xrto  vcc     vlo     gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, about 0.13 mA
-xqmo  vlo     mulo    footo gnd   npn13G2 Nx=1
-xrao  vlo     mulo    gnd   rppd  w=0.5u l=30.9u                                                        $ 16 kohm
-xrbo  mulo    footo   gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
-xqdo  footo   footo   swo   gnd   npn13G2 Nx=1
+xrto  vcc     vlo     gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, top of the divider
+xrso  vlo     topo    gnd   rppd  w=1u   l=16.1u                                                        $ 4.2 kohm, vlo follows 0.54 of vcc
+xqmo  topo    mulo    swo   gnd   npn13G2 Nx=1
+xrao  topo    mulo    gnd   rppd  w=0.5u l=55u                                                          $ 28 kohm, 1.7 VBE
+xrbo  mulo    swo     gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
 xqfo  swo     baseo   gnd   gnd   npn13G2 Nx=1                                                            $ foot switch
 xrfo  enable  baseo   gnd   rppd  w=0.5u l=67.8u                                                        $ 35 kohm, forced beta near 20
 xcbo  vlo     gnd     cap_cmim w=26u l=26u                                                               $ 1 pF bypass
@@ -186,11 +190,15 @@ xr8   r8      r9      gnd   rppd  w=4u   l=1u
 xr9   r9      gnd     gnd   rppd  w=4u   l=1u
 
 * ---- input pair and fold ------------------------------------------------------
+* The fold sinks carry three times a pair device's current, so their own offset
+* would dominate. A 0.25 V drop on each source cuts their gm by about 3.5.
 xpt   tail    gate    vddl  vddl  sg13_lv_pmos w=16u  l=0.5u  ng=4  as=4.08p  ad=4.08p  ps=26u   pd=26u    $ 40 uA
 xpa   folda   in      tail  vddl  sg13_lv_pmos w=40u  l=1u    ng=8  as=8.5p   ad=8.5p   ps=53.4u pd=53.4u  $ weak inversion, 40 um2 for a 0.5 mV offset
 xpb   foldb   ref     tail  vddl  sg13_lv_pmos w=40u  l=1u    ng=8  as=8.5p   ad=8.5p   ps=53.4u pd=53.4u
-xnfa  folda   nbias   gnd   gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u  $ 60 uA, above the tail so the mirror never starves
-xnfb  foldb   nbias   gnd   gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u
+xnfa  folda   nbias   sinka gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u  $ 60 uA, above the tail so the mirror never starves
+xnfb  foldb   nbias   sinkb gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u
+xrfa  sinka   gnd     gnd   rppd  w=3u   l=48u                                                          $ 4.2 kohm, 0.25 V at 60 uA
+xrfb  sinkb   gnd     gnd   rppd  w=3u   l=48u
 xnca  diode   ncas    folda gnd   sg13_lv_nmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 xncb  drive   ncas    foldb gnd   sg13_lv_nmos w=4u   l=0.5u  ng=1  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
 xcfa  folda   enb     gnd   gnd   sg13_lv_nmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ fold nodes defined in power-down

@@ -88,7 +88,9 @@ SHIFT=-10` moves the tank resonance 10 % low and prints each search step, the
 chosen code, the forced-code sweep and the gain. `make core` draws the core
 with layout/core.py, runs each cell's DRC, LVS and row, and runs the lna bench
 on the extracted core. `make crossings` runs the block benches at the
-crossings of the specified ranges, outside CI. PNG views of the three cells
+crossings of the specified ranges, outside CI. `make worst-sample` runs the
+detector's 30-sample mismatch run at ss_hot and ff_cold and then the wake deck at
+each corner's worst seed at both shifts, also outside CI. PNG views of the three cells
 are doc/layout_lna.png, doc/layout_bank.png and doc/layout_mixer.png
 (layout/png.py).
 
