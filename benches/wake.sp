@@ -112,10 +112,11 @@ Cload  ifp  ifn  0.2p
 * reltol 1e-3 halves the CPU time of a wake run against 1e-4, with the step
 * still held to 5 ps, about 38 points a period at 5.2 GHz. minbreak merges a
 * logic event with a time point that lands within 0.1 ps of it, which
-* otherwise can stop the run with a time step too small. KLU and the looser
-* vntol and abstol left the tank and IF amplitudes unchanged to four digits in
-* a 60 ns comparison and save about an eighth of the CPU time.
-.options klu reltol=1e-3 vntol=1e-5 abstol=1e-10 minbreak=1e-13
+* otherwise can stop the run with a time step too small. The looser vntol and
+* abstol left the tank and IF amplitudes unchanged to four digits in a 60 ns
+* comparison and save 5 % of the iterations. KLU is not used, because its
+* power-down operating point failed at ss_hot where the default solver's holds.
+.options reltol=1e-3 vntol=1e-5 abstol=1e-10 minbreak=1e-13
 .param t_max = 5p
 .tran 2p {t_stop} 0 {t_max}
 .control

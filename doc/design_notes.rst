@@ -759,7 +759,11 @@ foot switch of the cascode stack, so it is not safe for the wake runs of CI.
 KLU in place of the default sparse solver left every figure unchanged and
 took 8 % less CPU time in two runs made side by side. vntol 1e-5 and abstol
 1e-10 cut the iterations by 5 % and moved the amplitudes in the fifth digit.
-The wake bench now uses both. Runs made side by side with parts of the deck
+Both went into the wake bench, but in the next CI run the ss_hot run's
+power-down operating point failed with KLU (gmin and source stepping and the
+transient fallback), and the 28 operating points of that run's decks all
+converge by gmin stepping with the default solver. The bench keeps the
+tolerances and the default solver. Runs made side by side with parts of the deck
 replaced show where the time goes. The schematic bank and LNA (5 MOS in
 place of 114 fingers) took 35 % less CPU time, the detector left out 26 % less,
 and the 36 rppd units of the servos written as ideal resistors made no
