@@ -56,7 +56,7 @@ detector are schematics.
 | Largest VCE of a biased NPN | at most 1.6 V | 1.46 V | 1.55 V (ff_cold, shift -10, sample 2) | wake, extracted core |
 | Smallest VCE of a biased NPN | at least 0.6 V | 0.84 V | 0.73 V (ss_cold, shift -10, sample 1) | wake, extracted core |
 | Detector and comparator offset, worst of 30 | at most 18 mV | | 16.98 mV (ff_cold) | detector_mismatch, scratch run |
-| CPU time of one wake run | at most 300 s | 565 s | 565 s, open (out of reach) | wake |
+| CPU time of one wake run | at most 300 s | 565 s | 565 s, open | wake |
 
 Every wake figure above comes from the wake runs of one run of .ci/run on a
 fresh clone of the revision ahead of this one, which differs only in this
