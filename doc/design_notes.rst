@@ -288,20 +288,22 @@ the mean of both, as the wake bench does.
 
 The largest VCE of the signal path reached 1.634 V at ff, 85 C and 2.625 V
 (the cascode, sweep-only wake run), and the smallest 0.644 V at ss_cold with
-the resonance 10 % low. vcas and vlo came from VBE multipliers of 2 VBE +
-0.35 V with a low output impedance, which hardly followed vcc and fell by
-about 1.9 mV/K while the collectors stay near vcc, so the DC VCE spread by
-0.32 V (cascode) and 0.34 V (quad) over the corners. Each multiplier now hangs
-from vcas or vlo through a series resistor (3.3 and 4.2 kohm under the 3.6
-kohm top resistor), so vcas follows 0.48 and vlo 0.54 of a vcc step and the
-stack current grows as the VBEs fall when hot. The diode under each
-multiplier was removed and the multipliers set to 2 VBE and 1.7 VBE. The DC
-spread is now 0.10 and 0.09 V (startup bench), and the sweep-only wake runs
-give 1.442 V at ff, 85 C, 0.733 V at ss_cold, shift -10, and 0.811 V at
-ss_hot, shift -10. A whole wake run at ff_cold, shift -10, sample 1 gave
-1.541 V and 0.820 V with 0.019 dB of calibration loss. Gain, noise figure and
-S11 moved by less than 0.003 dB (lna bench), and power-down and start-up are
-unchanged (scratch runs, extracted core, schematic bias cell).
+the resonance 10 % low. vcas and vlo come from VBE multipliers of 2 VBE +
+0.35 V with a low output impedance, which hardly follow vcc and fall by about
+1.9 mV/K while the collectors stay near vcc, so the DC VCE spreads by 0.32 V
+(cascode) and 0.34 V (quad) over the corners.
+
+One attempt hung each multiplier from vcas or vlo through a series resistor
+(3.3 and 4.2 kohm under the 3.6 kohm top resistor), without the diode under
+it, at 2 VBE and 1.7 VBE. vcas then followed 0.48 and vlo 0.54 of a vcc step,
+the DC spread fell to 0.10 and 0.09 V, and every wake run of a CI run gave
+0.73 to 1.55 V, with 1.449 V in the sweep-only run at ff, 85 C. But the pdn
+bench's power-down operating point then failed at tt, ss_hot and ss_cold
+(gmin and source stepping and the transient fallback), where the multiplier
+sits with its emitter on the open foot switch and every stack node floats at
+vcc. rshunt at 100 Gohm in place of 1 Tohm did not help at ss_hot and ss_cold.
+The stacks were put back, and the case stays open. A stack that keeps a
+defined node above its foot in power-down is the next step.
 
 5. Detector
 ===========
@@ -795,7 +797,9 @@ worst-sample takes the worst seed of the 30-sample detector_mismatch run at
 each corner and runs the wake deck at that seed with the kit's mismatch
 sections, at both shifts. ngspice draws in netlist order, so every change to
 a cell ahead of the detector draws other samples and the target must be run
-again. On this revision the worst seed was 14 at ss_hot (16.23 mV) and 21 at
+again. On commit 0dd0599, whose cascode and quad stacks were later put back
+(4.10), so that the present netlist draws other samples, the worst seed was
+14 at ss_hot (16.23 mV) and 21 at
 ff_cold (16.98 mV). The drawn delvto of the detector's follower xfol_a read
 5.0139643096e-04 (seed 14) and -1.289749474e-03 (seed 21) in the mismatch
 deck and in both wake decks of its corner, so the detector drew the same

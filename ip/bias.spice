@@ -72,7 +72,7 @@ xsvm  msen    intm    rgm   hold  holdb enb   gate  nbias ncas  vddl  gnd  bias_
 xpbn  nbias   gate    vddl  vddl  sg13_lv_pmos w=24u  l=0.5u  ng=6  as=5.44p  ad=5.44p  ps=34.7u pd=34.7u  $ 60 uA, charges the fold gates within the hold
 xnbn  nbias   nbias   nsrc  gnd   sg13_lv_nmos w=12u  l=1u    ng=3  as=2.72p  ad=2.72p  ps=17.4u pd=17.4u  $ a fold sink's size
 xrbn  nsrc    gnd     gnd   rppd  w=3u   l=48u                                                          $ a fold sink's degeneration
-xpbc  ncas    gate    vddl  vddl  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.04p  ad=2.04p  ps=12.7u pd=12.7u  $ 20 uA
+xpbc  ncas    gate    vddl  vddl  sg13_lv_pmos w=8u   l=0.5u  ng=2  as=2.12p  ad=2.12p  ps=13.3u pd=13.3u  $ 20 uA
 xnbc  ncas    ncas    gnd   gnd   sg13_lv_nmos w=1u   l=5u    ng=1  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ about 0.9 V
 
 * ---- stage current sense ------------------------------------------------------
@@ -118,25 +118,22 @@ xrm4  rm3     basem   gnd   rppd  w=1u l=7.5u
 xqid  idet    mirror  gnd   gnd   npn13G2 Nx=5                                                            $ 100 uA
 
 * ---- cascode stack -------------------------------------------------------------
-* Each multiplier hangs from vcas or vlo through a series resistor, so both nodes
-* follow about half of any vcc step, and the stack current grows as the VBEs fall
-* when hot. The cascode's and quad's emitters then track their collectors, which
-* holds both VCEs within about 0.1 V over supply and temperature.
-xrtc  vcc     vcas    gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, top of the divider
-xrsc  vcas    topc    gnd   rppd  w=1u   l=12.7u                                                        $ 3.3 kohm, vcas follows 0.48 of vcc
-xqmc  topc    mulc    swc   gnd   npn13G2 Nx=1
-xrac  topc    mulc    gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm, two VBE
-xrbc  mulc    swc     gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
+* VBE multiplier of 1.4 on a diode: 2 VBE + 0.35 V with a low output impedance
+xrtc  vcc     vcas    gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, about 0.13 mA
+xqmc  vcas    mulc    footc gnd   npn13G2 Nx=1
+xrac  vcas    mulc    gnd   rppd  w=0.5u l=30.9u                                                        $ 16 kohm
+xrbc  mulc    footc   gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
+xqdc  footc   footc   swc   gnd   npn13G2 Nx=1
 xqfc  swc     basec   gnd   gnd   npn13G2 Nx=1                                                            $ foot switch
 xrfc  enable  basec   gnd   rppd  w=0.5u l=67.8u                                                        $ 35 kohm, forced beta near 20
 xcbc  vcas    gnd     cap_cmim w=26u l=26u                                                               $ 1 pF bypass
 
 * ---- quad stack ----------------------------------------------------------------
-xrto  vcc     vlo     gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, top of the divider
-xrso  vlo     topo    gnd   rppd  w=1u   l=16.1u                                                        $ 4.2 kohm, vlo follows 0.54 of vcc
-xqmo  topo    mulo    swo   gnd   npn13G2 Nx=1
-xrao  topo    mulo    gnd   rppd  w=0.5u l=55u                                                          $ 28 kohm, 1.7 VBE
-xrbo  mulo    swo     gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
+xrto  vcc     vlo     gnd   rppd  w=1u   l=13.7u                                                        $ 3.6 kohm, about 0.13 mA
+xqmo  vlo     mulo    footo gnd   npn13G2 Nx=1
+xrao  vlo     mulo    gnd   rppd  w=0.5u l=30.9u                                                        $ 16 kohm
+xrbo  mulo    footo   gnd   rppd  w=0.5u l=77.6u                                                        $ 40 kohm
+xqdo  footo   footo   swo   gnd   npn13G2 Nx=1
 xqfo  swo     baseo   gnd   gnd   npn13G2 Nx=1                                                            $ foot switch
 xrfo  enable  baseo   gnd   rppd  w=0.5u l=67.8u                                                        $ 35 kohm, forced beta near 20
 xcbo  vlo     gnd     cap_cmim w=26u l=26u                                                               $ 1 pF bypass

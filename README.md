@@ -53,15 +53,19 @@ detector are schematics.
 | Enable to gain within 1 dB | at most 400 ns | 388.5 ns | 388.5 ns | wake, extracted core |
 | LNA collector current | 2.25 to 2.75 mA | 2.53 mA | 2.42 to 2.66 mA (mismatch samples) | wake, extracted core |
 | Mixer collector current | 2.25 to 2.75 mA | 2.53 mA | 2.42 to 2.63 mA (mismatch samples) | wake, extracted core |
-| Largest VCE of a biased NPN | at most 1.6 V | 1.46 V | 1.55 V (ff_cold, shift -10, sample 2) | wake, extracted core |
-| Smallest VCE of a biased NPN | at least 0.6 V | 0.84 V | 0.73 V (ss_cold, shift -10, sample 1) | wake, extracted core |
+| Largest VCE of a biased NPN | at most 1.6 V | 1.46 V | 1.55 V (ff_cold, shift -10, sample 2), with the stacks since put back; open | wake, extracted core |
+| Smallest VCE of a biased NPN | at least 0.6 V | 0.84 V | 0.73 V (ss_cold, shift -10, sample 1), with the stacks since put back | wake, extracted core |
 | Detector and comparator offset, worst of 30 | at most 18 mV | | 16.98 mV (ff_cold) | detector_mismatch, scratch run |
 | CPU time of one wake run | at most 300 s | 565 s | 565 s, open | wake |
 
 Every wake figure above comes from the wake runs of one run of .ci/run on a
-fresh clone of the revision ahead of this one, which differs only in this
-table (24 of its 33 wake runs had finished when the table was written: every
-corner's nominal run and all cal_loss runs but four at ff_cold). The S11, noise figure, power-down,
+fresh clone of commit 8156686, which ended SIGNOFF FAIL because the pdn
+bench's operating point failed (24 of its 33 wake runs had finished when the
+table was written: every corner's nominal run and all cal_loss runs but four
+at ff_cold). That revision's cascode and quad stacks were then put back to
+their earlier form (design notes, VCE window of the cascode and quad stacks),
+so the VCE figures and, by a little, the other wake figures of this revision
+differ from the table. The S11, noise figure, power-down,
 start-up and phase-margin figures of the run before are in the design notes
 and the pending list. None comes from the model, which is not built yet. The
 drawn cells are signed off on their own by signoff/lna.toml,
