@@ -102,12 +102,19 @@ def test_main_reads_the_run_folder(tmp_path, capsys):
     assert "tran_iterations = 2015" in printed
 
 
-def test_main_fails_without_the_iteration_count(tmp_path, capsys):
-    time, wave = synthetic.make(chosen=9)
-    synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Transient timepoints = 1000\nsweep_only = 0\nngspice cpu seconds: 12.5\n")
+def write_run(folder, time, wave, log):
+    synthetic.write(folder / "wake.txt", time, wave)
+    (folder / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("log, missing", [
+    ("Transient timepoints = 1000\nsweep_only = 0\nngspice cpu seconds: 12.5\n", "iteration"),
+    ("Transient iterations = 2015\nngspice cpu seconds: 12.5\n", "sweep_only"),
+])
+def test_main_fails_without_a_log_line(tmp_path, capsys, log, missing):
+    write_run(tmp_path, *synthetic.make(chosen=9), log)
     assert wake.main([str(tmp_path)]) == 1
-    assert "iteration" in capsys.readouterr().out
+    assert missing in capsys.readouterr().out
 
 
 def test_main_fails_without_its_file(tmp_path, capsys):
@@ -153,21 +160,12 @@ def test_last_forced_code_is_read_up_to_the_end_of_the_run():
     assert found["best_code"] == 5
 
 
-def test_main_fails_without_the_sweep_mode(tmp_path, capsys):
-    time, wave = synthetic.make(chosen=9)
-    synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Transient iterations = 2015\nngspice cpu seconds: 12.5\n")
-    assert wake.main([str(tmp_path)]) == 1
-    assert "sweep_only" in capsys.readouterr().out
-
-
 def test_sweep_run_reads_the_forced_codes_while_the_search_runs(tmp_path, capsys):
     # The sweep starts while busy is still high, so there is no gain window.
     sweep = {code: 0.1 - 0.004 * abs(code - 11) for code in range(16)}
     time, wave = synthetic.make(chosen=3, sweep=sweep)
     wave["busy"] = synthetic.step(time, 30e-9)
-    synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Transient iterations = 2015\nsweep_only = 1\nngspice cpu seconds: 12.5\n")
+    write_run(tmp_path, time, wave, "Transient iterations = 2015\nsweep_only = 1\nngspice cpu seconds: 12.5\n")
     assert wake.main([str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     assert "best_code = 11" in printed
@@ -179,6 +177,5 @@ def test_sweep_run_reads_the_forced_codes_while_the_search_runs(tmp_path, capsys
 def test_normal_run_with_the_search_still_busy_fails(tmp_path, capsys):
     time, wave = synthetic.make(chosen=3)
     wave["busy"] = synthetic.step(time, 30e-9)
-    synthetic.write(tmp_path / "wake.txt", time, wave)
-    (tmp_path / "run.log").write_text("Transient iterations = 2015\nsweep_only = 0\nngspice cpu seconds: 12.5\n")
+    write_run(tmp_path, time, wave, "Transient iterations = 2015\nsweep_only = 0\nngspice cpu seconds: 12.5\n")
     assert wake.main([str(tmp_path)]) == 1
