@@ -370,7 +370,8 @@ the input pair. These figures are of the netlist before the switch fingers
 were widened. ngspice draws in netlist order, and the bias cell and the bank
 come ahead of the detector, so every change there draws other samples; on
 the widened fingers the same bench gave 5.91 mV of sigma at ss_hot with the
-worst sample at 10.1 mV.
+worst sample at 10.1 mV, and on commit 358fa45 the CI run gave 4.35 mV at
+ss_hot and 4.50 mV at ff_cold with the worst sample at 10.90 mV.
 
 One attempt was made. Regeneration pairs of 0.8 um2, the input pair doubled
 to 7.2 um2 and the tail to 8 um took the sigma from 5.91 to 4.37 mV on the
@@ -533,7 +534,39 @@ given as wall time.
      - 3,437
 
 The wake runs alone need 20,861 core-s against the 14,400 that 30 minutes on
-8 cores give, so the table does not add up to 30 minutes. That aim stays open
+8 cores give, so the table does not add up to 30 minutes.
+
+With the switch fingers widened and the hot VCE row read from a sweep-only
+run, a run of .ci/run on a fresh clone of commit 358fa45 took about 2,840 s.
+Its jobs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Job
+     - Core-seconds
+     - Wall time (s)
+   * - 32 wake runs and one sweep-only run (sum of cpu_s)
+     - 16,027
+     - about 2,500
+   * - 60 detector_mismatch runs (sum of their CPU time)
+     - 1,663
+     - not read
+   * - Other benches of signoff/tanrx5.toml at four corners, and the bank
+       fault
+     - not read
+     - about 200
+   * - lna, bank and mixer configurations, Python tests, logic test,
+       logic synthesis, layout
+     - not read
+     - about 130
+   * - Whole run
+     -
+     - about 2,840
+
+The wake and mismatch runs alone need 17,690 core-s, which is still more than
+the 14,400 of 30 minutes on 8 cores, so the aim stays open. That aim stays open
 as ci_wall_time on the pending list. The 31 wake runs take about 27 minutes of it,
 since signoff runs eight at a time. Each wake run has a time-out of 20
 minutes of wall time, so runs that share cores beyond the 8 can time out, as
