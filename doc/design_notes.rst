@@ -549,14 +549,13 @@ Its jobs are listed below.
      - Wall time (s)
    * - 32 wake runs and one sweep-only run (sum of cpu_s)
      - 16,027
-     - about 2,500
+     - within the spec check
    * - 60 detector_mismatch runs (sum of their CPU time)
      - 1,663
-     - not read
-   * - Other benches of signoff/tanrx5.toml at four corners, and the bank
-       fault
-     - not read
-     - about 200
+     - within the spec check
+   * - Spec check of signoff/tanrx5.toml, every bench and the bank fault
+     - not read beyond the two lines above
+     - 2,704
    * - lna, bank and mixer configurations, Python tests, logic test,
        logic synthesis, layout
      - not read
