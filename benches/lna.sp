@@ -31,6 +31,9 @@ Vsp    src_p  0  dc 0 ac 0.5
 Vsn    src_n  0  dc 0 ac 0.5 180
 Rsp    src_p  rfp  50
 Rsn    src_n  rfn  50
+* Reads the circuit's temperature in Celsius, so that the noise figure can refer
+* the source's noise to 290 K. A B-source makes no noise.
+Btemp  t_probe  0  v = temper
 
 * ---- bond wires and degeneration ---------------------------------------------
 Lbp    rfp    lb_p   {l_bond}
@@ -147,8 +150,10 @@ reset
 op
 let ic_lna_ma = 1e3 * i(lep)
 let ic_mix_ma = 1e3 * i(lmp)
+let t_source_ratio = (v(t_probe) + 273.15) / 290
 set ic_lna = $&ic_lna_ma
 set ic_mix = $&ic_mix_ma
+set t_ratio = $&t_source_ratio
 
 * ---- match, gain and image at 3.3 and 5.2 GHz --------------------------------
 * The source EMF is 1 V, so the matched port voltage is 0.5 V and S11 is
@@ -165,8 +170,12 @@ set gain = $&gain_db
 set image = $&image_rejection_db
 
 * ---- noise figure ------------------------------------------------------------
+* ngspice holds the source resistors at the circuit's temperature T, so the
+* ratio of the output noise to theirs is the noise factor F_T against a source
+* at T. The standard noise factor takes the source at 290 K:
+* F = 1 + (F_T - 1) T / 290 K, with T in kelvin.
 noise v(tankp, tankn) vsp lin 1 5.2e9 5.2e9 1
-let nf_db = 10 * log10(onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2))
+let nf_db = 10 * log10(1 + (onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2) - 1) * $t_ratio)
 
 let code = best
 let f0_ghz = f_peak / 1e9
@@ -188,7 +197,7 @@ let s11_curve_db = db(2 * (v(rfp) - v(rfn)) - 1)
 wrdata lna_s11.txt s11_curve_db
 noise v(tankp, tankn) vsp lin 41 4.7e9 5.7e9 1
 setplot previous
-let nf_curve_db = 10 * log10(onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2))
+let nf_curve_db = 10 * log10(1 + (onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2) - 1) * $t_ratio)
 wrdata lna_nf.txt nf_curve_db
 
 * ---- forced code -------------------------------------------------------------

@@ -19,9 +19,9 @@ tanrx5 wake-up, calibration and conversion gain
 .param rf_dbm    = -40
 .param lo_dbm    = -3
 * The tone reaches the tank 9.1 dB down while the mute shorts the port, and is
-* set for about 0.12 V at the tank at the best code at tt. A forced code leaves
-* the port open, so the forced sweep drives the tone 9.1 dB lower for the same
-* tank swing.
+* set for about 0.12 V at the tank at the best code at tt. The forced sweep runs
+* after the search, with busy low and the port open, so it drives the tone
+* 9.1 dB lower for the same tank swing.
 .param tone_emf    = 0.97
 .param tone_forced = 0.35
 * en and the forced codes change 2.5 ns from every clock edge. Bench edges that

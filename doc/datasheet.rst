@@ -81,7 +81,9 @@ The pins of the top level (ip/tanrx5.spice) are listed in the following table.
    * - calp, caln
      - Input
      - RF
-     - Synthesizer tone for calibration, 50 ohm a side
+     - Synthesizer tone for calibration at 5.2 GHz, 0.97 V peak differential
+       EMF (0.485 V a side, +0.7 dBm available) from 50 ohm a side, on while
+       busy is high and off once it falls
    * - lop, lon
      - Input
      - RF
@@ -200,9 +202,19 @@ the search clock is gated off.
 
 While busy is high the antenna pins are shorted by a 120 um sg13_lv switch, so
 that a received signal beating with the tone cannot move the search. force
-selects fcode combinationally and leaves the antenna open, so a forced code
-can be used for reception. en low clears the search state, busy and the code
+selects fcode combinationally. The search still runs after every rising edge
+of en and the antenna is shorted while busy is high, so reception at a forced
+code starts when busy falls. A search made with force high stores no
+calibrated code, and that code is applied if force falls before the next
+rising edge of en. en low clears the search state, busy and the code
 register.
+
+The search compares the squared tank swing that the tone makes at each code,
+so it depends on the tone's level at calp and caln, given in section 2. Every
+figure in this datasheet that follows a search is taken with the tone at that
+level. A weaker tone shrinks the detector's step with the square of its level,
+and can leave the search at a wrong code. The tone must stop when busy falls,
+because it converts to the IF at 950 MHz.
 
 The wake-up at tt is shown below, with the IF power in windows of four IF
 periods and the code applied to the bank.
@@ -220,7 +232,14 @@ the code that the search chose.
 
 S11 and the noise figure of the LNA and tank into the loaded mixer input at
 the chosen code are shown below. The noise figure is a .noise estimate, since
-ngspice has no periodic noise analysis.
+ngspice has no periodic noise analysis, and takes the source's noise at 290 K
+at every corner.
+
+The image rejection at 3.3 GHz in section 4 is an AC estimate of the LNA and
+tank into the loaded mixer input. Through the mixer to the IF, the image
+rejection at 3.3 GHz misses the stretch row's 15 dB at every corner, because
+the coil-degenerated V-I stage has more transconductance at 3.3 GHz than at
+5.2 GHz.
 
 .. image:: plot_s11_nf.png
 

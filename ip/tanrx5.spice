@@ -76,8 +76,9 @@ Xbuf_det  det_en  l_det_en  vddl gnd  sg13g2_buf_2
 Xbuf_busy busy    l_busy    vddl gnd  sg13g2_buf_2
 
 * ---- antenna mute ------------------------------------------------------------------
-* The pads are shorted while the search runs. A forced code leaves them open, so
-* the receiver works at a code set from outside.
+* The pads are shorted while busy is high, with force high or low. The search
+* runs after every rising edge of en, so reception at a forced code starts when
+* busy falls.
 Xbuf_mute mute    l_busy    vddl gnd  sg13g2_buf_2
 
 .ends tanrx5

@@ -55,8 +55,8 @@ detector are schematics.
 | LNA collector current | 2.25 to 2.75 mA | | 2.40 to 2.64 mA (all corners and mismatch samples) | wake, extracted core |
 | Mixer collector current | 2.25 to 2.75 mA | | 2.39 to 2.64 mA (all corners and mismatch samples) | wake, extracted core |
 | S11 at 5.2 GHz | at most -7 dB | | -7.66 dB (ss_hot) | lna, extracted core |
-| Noise figure, .noise estimate | at most 4.5 dB | | 3.71 dB (ss_hot) | lna, extracted core |
-| Image rejection at 3.3 GHz (stretch) | at least 15 dB | | 15.41 dB (ss_hot) | lna, extracted core |
+| Noise figure, .noise estimate, source at 290 K | at most 4.5 dB | 3.20 dB | 4.26 dB (ss_hot) | lna, extracted core |
+| Image rejection at 3.3 GHz into the mixer input, AC estimate (stretch) | at least 15 dB | | 15.41 dB (ss_hot) | lna, extracted core |
 | Power-down current at 85 C | at most 10 uA | 5.03 uA | 7.43 uA (ff_cold) | pdn, extracted core, routed logic |
 | Bias start-up | at most 40 ns | 28.4 ns | 33.6 ns (ss_cold) | startup, extracted core |
 | Bias loop phase margin | at least 45 deg | | 63.1 deg (ff_cold) | stability, schematic bias |
@@ -72,6 +72,12 @@ detector are schematics.
 | Setup and hold slack, slow and fast libraries | at least 0 ns | | 0.13 ns (hold, fast) | flow, routed, OpenSTA |
 | Route violations | none | 0 | | flow |
 | CPU time of one wake run | at most 300 s | 536 s | open | wake |
+
+The image rejection row is an AC estimate of the LNA and tank into the loaded
+mixer input. Through the mixer to the IF, the image rejection at 3.3 GHz misses
+the stretch row's 15 dB at every corner, because the coil-degenerated V-I stage
+has more transconductance at 3.3 GHz than at 5.2 GHz. The noise figure takes
+the source's noise at 290 K at every corner.
 
 Every figure above comes from one run of .ci/run on a fresh clone of commit
 1a9fb48 (3,976 s of wall time on 8 cores), the model's from the model bench on
