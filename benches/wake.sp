@@ -19,7 +19,7 @@ tanrx5 wake-up, calibration and conversion gain
 .param rf_dbm    = -40
 .param lo_dbm    = -3
 * The tone reaches the tank 9.1 dB down while the mute shorts the port, and is
-* set for about 0.12 V at the tank at the best code at tt. The forced sweep runs
+* set for about 0.13 V at the tank at the best code at tt. The forced sweep runs
 * after the search, with busy low and the port open, so it drives the tone
 * 9.1 dB lower for the same tank swing.
 .param tone_emf    = 0.97

@@ -252,12 +252,14 @@ by the model bench from block simulations on the same netlists, and its
 conversion gain at the calibrated code is compared with a forced-code run of
 the whole top level at the same corner. The model agrees with that run within
 0.17 to 0.25 dB at the four corners. Its regression (make model, run on the
-parameters of the CI run named in section 4) chose the best code at every
-corner and shift of -10, 0 and +10 % within 0.007 dB, gave a wake time of
-385.96 to 386.46 ns over 20 en phases, and an input 1 dB compression point of
--16.76 to -22.46 dBm, the last at ff_cold with the resonance 10 % low, which
-is below the stretch row's -22 dBm. The curves below are the model's gain
-against code at shift 0, with the transistors' forced sweeps and chain runs.
+parameters of the CI run of commit 1a9fb48, whose model_gain figures the CI
+run named in section 4 repeated) chose the best code at every corner and shift
+of -10, 0 and +10 % within 0.007 dB, gave a wake time of 385.96 to 386.46 ns
+over 20 en phases, and an input 1 dB compression point of -16.76 to -22.46
+dBm, the last at ff_cold with the resonance 10 % low, which is below the
+stretch row's -22 dBm. The curves below are the model's gain against code at
+shift 0 from that regression, with the transistors' forced sweeps and chain
+runs of the CI run of commit 1a9fb48.
 
 .. image:: plot_model.png
 

@@ -1233,16 +1233,19 @@ names an OR gate of busy and force.
 ----------------------------------------------------------
 
 The pin table gave calp and caln as 50 ohm a side with no level, and the only
-level in the netlists was the comment on the LNA's coupling capacitors,
-0.18 V from 50 ohm a side, written before the mute existed and 8.6 dB below
-the 0.485 V a side that the wake bench drives. The detector's held-level step
-grows with the square of the tank swing, so its budget (a 30 mV step for
-1.5 dB at 0.10 V on the tank, 18 mV of it for offset) holds only near that
-level, and every search of the project's benches runs at it. The tone also
-converts to the IF at 950 MHz, so a tone left on after busy falls corrupts
-the IF. The pin table now gives the level and says that the tone is on while
-busy is high and off once it falls, the datasheet's calibration section says
-why, and the coupling comment gives the wake bench's level.
+level in the netlists was the comment on the LNA's coupling capacitors, 0.18 V
+from 50 ohm a side, written before the mute existed and 8.6 dB below the 0.485
+V a side that the wake bench drives. The detector's held-level step grows with
+the square of the tank swing, so its budget (a 30 mV step for 1.5 dB at 0.10 V
+on the tank, 18 mV of it for offset) holds only near that level, and every
+search of the project's benches runs at it: during the search of the tt wake
+run the tank swung 134.6 mV peak differential at code 5, the code kept (CI run
+of commit 1d99601, extracted core, read from the run's waveforms by a scratch
+script). The tone also converts to the IF at 950 MHz, so a tone left on after
+busy falls corrupts the IF. The pin table now gives the level and says that
+the tone is on while busy is high and off once it falls, the datasheet's
+calibration section says why, and the coupling comment gives the wake bench's
+level.
 
 8.3 Noise figure referred to the corner's temperature
 -----------------------------------------------------

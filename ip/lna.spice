@@ -27,8 +27,8 @@ Xrbn   vbl   bn    gnd  rppd  w=1u  l=5.6u
 
 * ---- calibration coupling ----------------------------------------------------
 * 18 fF. The wake bench's tone, 0.485 V peak from 50 ohm a side (0.97 V peak
-* differential EMF), gives about 0.12 V at the tank at the best code at tt with
-* the mute on
+* differential EMF), gives about 0.13 V peak differential at the tank at the best
+* code at tt with the mute on
 Xcalp  bp    calp  cap_cmim  w=3.4u  l=3.4u
 Xcaln  bn    caln  cap_cmim  w=3.4u  l=3.4u
 

@@ -71,7 +71,7 @@ detector are schematics.
 | Unknown outputs after reset | none | 0 | | logic bench, RTL and routed gates, Icarus |
 | Setup and hold slack, slow and fast libraries | at least 0 ns | | 0.13 ns (hold, fast) | flow, routed, OpenSTA |
 | Route violations | none | 0 | | flow |
-| CPU time of one wake run | at most 300 s | 536 s | open | wake |
+| CPU time of one wake run | at most 300 s | 535 s | open | wake |
 
 The image rejection row is an AC estimate of the LNA and tank into the loaded
 mixer input. Through the mixer to the IF, the image rejection at 3.3 GHz misses
@@ -80,7 +80,7 @@ has more transconductance at 3.3 GHz than at 5.2 GHz. The noise figure takes
 the source's noise at 290 K at every corner.
 
 Every figure above comes from one run of .ci/run on a fresh clone of commit
-1a9fb48 (3,976 s of wall time on 8 cores), the model's from the model bench on
+1d99601 (3,815 s of wall time on 8 cores), the model's from the model bench on
 the extracted core and the logic's from Icarus and OpenSTA in the same run, which ended SIGNOFF OPEN with
 every failing row on signoff/pending and its three planted faults caught. The
 datasheet, doc/datasheet.rst, lists every row at every corner from the same
