@@ -173,9 +173,11 @@ set image = $&image_rejection_db
 * ngspice holds the source resistors at the circuit's temperature T, so the
 * ratio of the output noise to theirs is the noise factor F_T against a source
 * at T. The standard noise factor takes the source at 290 K:
-* F = 1 + (F_T - 1) T / 290 K, with T in kelvin.
+* F = 1 + (F_T - 1) T / 290 K, with T in kelvin. The curves below use the same
+* function.
+define nf_290_db(total, source) 10 * log10(1 + (total^2 / source - 1) * $t_ratio)
 noise v(tankp, tankn) vsp lin 1 5.2e9 5.2e9 1
-let nf_db = 10 * log10(1 + (onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2) - 1) * $t_ratio)
+let nf_db = nf_290_db(onoise_spectrum, onoise_rsp^2 + onoise_rsn^2)
 
 let code = best
 let f0_ghz = f_peak / 1e9
@@ -197,7 +199,7 @@ let s11_curve_db = db(2 * (v(rfp) - v(rfn)) - 1)
 wrdata lna_s11.txt s11_curve_db
 noise v(tankp, tankn) vsp lin 41 4.7e9 5.7e9 1
 setplot previous
-let nf_curve_db = 10 * log10(1 + (onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2) - 1) * $t_ratio)
+let nf_curve_db = nf_290_db(onoise_spectrum, onoise_rsp^2 + onoise_rsn^2)
 wrdata lna_nf.txt nf_curve_db
 
 * ---- forced code -------------------------------------------------------------
