@@ -230,16 +230,20 @@ the code that the search chose.
 6. Input match and noise
 ========================
 
-S11 and the noise figure of the LNA and tank into the loaded mixer input at
-the chosen code are shown below. The noise figure is a .noise estimate, since
-ngspice has no periodic noise analysis, and takes the source's noise at 290 K
-at every corner.
+S11 and the noise figure of the LNA and tank into the loaded mixer input are
+shown below. The lna bench takes them at the code whose tank peak lies nearest
+5.2 GHz, which is one or two codes above the code that the search keeps (7
+against 5 at tt, one code above at the other corners), and without the
+detector's load on the tank. The
+noise figure is a .noise estimate, since ngspice has no periodic noise
+analysis, and takes the source's noise at 290 K at every corner.
 
 The image rejection at 3.3 GHz in section 4 is an AC estimate of the LNA and
 tank into the loaded mixer input. Through the mixer to the IF, the image
 rejection at 3.3 GHz misses the stretch row's 15 dB at every corner, because
 the coil-degenerated V-I stage has more transconductance at 3.3 GHz than at
-5.2 GHz.
+5.2 GHz. That is a hand estimate; no bench takes the rejection through the
+mixer.
 
 .. image:: plot_s11_nf.png
 

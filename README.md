@@ -76,8 +76,11 @@ detector are schematics.
 The image rejection row is an AC estimate of the LNA and tank into the loaded
 mixer input. Through the mixer to the IF, the image rejection at 3.3 GHz misses
 the stretch row's 15 dB at every corner, because the coil-degenerated V-I stage
-has more transconductance at 3.3 GHz than at 5.2 GHz. The noise figure takes
-the source's noise at 290 K at every corner.
+has more transconductance at 3.3 GHz than at 5.2 GHz. That is a hand estimate;
+no bench takes the rejection through the mixer. The lna bench reads S11, the
+noise figure and the image rejection at the code whose tank peak lies nearest
+5.2 GHz, one or two codes above the code that the search keeps, and without the
+detector's load on the tank.
 
 Every figure above comes from one run of .ci/run on a fresh clone of commit
 1d99601 (3,815 s of wall time on 8 cores), the model's from the model bench on
