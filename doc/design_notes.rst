@@ -1219,6 +1219,21 @@ convergence turned on small changes of the netlist. gminsteps of 100, a gmin of
 corners with the routed logic and with the synthesized logic at tt, and the
 bench keeps it (4.26 to 7.43 uA at 85 C).
 
+7.10 Two drawings at once raced on the kit's temporary files
+-----------------------------------------------------------
+
+The CI run of commit d3cd7ca ended SIGNOFF FAIL because the build of
+fault_model_circuit stopped: layout/core.py for the mixer failed in the kit's
+PCell library with FileNotFoundError on /tmp/bondpad_code_pre.py. signoff
+builds the bank fault and the mixer fault side by side, and the library writes
+each preprocessed module to a fixed name in the temporary folder and removes
+it after loading, so one drawing removed the file that the other was about
+to remove. Two drawings started together eight times failed once this way.
+layout/core.py now gives the library a temporary folder of its own for each
+drawing; sixteen pairs then ran with no failure, and the three drawn cells
+came out with the same geometry (KLayout's layout comparison) and passed
+their DRC, LVS and rows.
+
 8. Statements in the documents
 ==============================
 

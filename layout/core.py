@@ -6,13 +6,23 @@
 # Each cell's module (layout/lna.py, bank.py, mixer.py) draws it with the
 # helpers below, and the cell is written to build/layout/CELL.gds.
 
+import atexit
 import importlib
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+# The kit's PCell library writes each preprocessed module to a fixed name in the
+# temporary folder and removes it after loading, so two drawings started
+# together race on those files. Each drawing loads the library in a folder of
+# its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="tanrx5-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db          # noqa: E402
 import sg13g2_pycell_lib         # noqa: E402,F401  registers SG13_dev
